@@ -1,0 +1,47 @@
+SIKLO idle: power-down current with EN low, sequencer at gate level
+.include circuits/siklo_core.spice
+.include benches/include/fixture.spice
+.include build/seq/sequencer_gl.spice
+
+* DAC and reference off
+XPORTP inp 0 dac_port
+XPORTN inn 0 dac_port
+RREF iref 0 10meg
+CREF iref 0 1p
+
+* SUPPLY AND LOGIC
+.param clock=1
+VDD vdd 0 {vdd}
+VRST rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
+VEN en 0 0
+VCLK clk 0 pulse(0 {vdd*clock} 0.1u 1n 1n 30.25n 62.5n)
+XSEQ clk en rst_n bias_seq clamp_seq ready_seq vdd 0 sequencer_gl
+XBUFB bias_seq 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
+XBUFC clamp_seq 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
+XBUFR ready_seq 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+VT0 t0 0 {vdd}
+VT1 t1 0 {vdd}
+VT2 t2 0 0
+XCORE vdd 0 inp inn outp outn iref bias_on clamp t0 t1 t2 siklo_core
+XLOAD outp outn 0 load
+
+.control
+set num_threads=1
+save vdd#branch bias_on clamp ready
+
+* CLOCK RUNNING
+* Averaged over 32 whole clock periods, well after the reset.
+tran 1n 3u 0 5n
+meas tran i_run avg vdd#branch from=1u to=3u
+let i_pd_ua = -1e6*i_run
+echo "i_pd_ua = $&i_pd_ua"
+
+* CLOCK STOPPED
+alterparam clock = 0
+reset
+tran 1n 3u 0 5n
+meas tran i_stop avg vdd#branch from=1u to=3u
+let i_pd_stopped_ua = -1e6*i_stop
+echo "i_pd_stopped_ua = $&i_pd_stopped_ua"
+.endc
+.end

@@ -1,0 +1,94 @@
+"""Trim search: pick the code nearest 1 MHz at 27 C and 1.8 V, hold it at the corner's point."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from measure import f3db, pick  # noqa: E402
+from measure.waveform import MeasureError  # noqa: E402
+
+TARGET_HZ = 1e6
+CODES = range(8)
+
+FIXTURE = """
+.param code=3
+IDACP inp 0 dc 50u ac 0.5
+IDACN inn 0 dc 50u ac -0.5
+XPORTP inp 0 dac_port
+XPORTN inn 0 dac_port
+VDD vdd 0 {vdd}
+XREF iref 0 reference
+VBIAS bias_on 0 {vdd}
+VCLAMP clamp 0 0
+VT0 t0 0 {vdd*(code - 2*floor(code/2))}
+VT1 t1 0 {vdd*(floor(code/2) - 2*floor(code/4))}
+VT2 t2 0 {vdd*floor(code/4)}
+XCORE vdd 0 inp inn outp outn iref bias_on clamp t0 t1 t2 siklo_core
+XLOAD outp outn 0 load
+"""
+
+
+def core_subckt(root):
+    text = (root / "circuits" / "siklo_core.spice").read_text()
+    found = re.search(r"^\.subckt siklo_core .*?^\.ends siklo_core\s*$", text, re.M | re.S | re.I)
+    if not found:
+        raise SystemExit("trim: no siklo_core subcircuit in circuits/siklo_core.spice")
+    return found.group(0)
+
+
+def run_codes(root, work, name, codes, point):
+    """One AC sweep for each code; returns {code: f3db in Hz}."""
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    fixture = (root / "benches" / "include" / "fixture.spice").read_text()
+    lines = [f"SIKLO trim {name}", header]
+    if point:
+        lines += [".temp 27", ".param vdd=1.8"]
+    lines += [cells, fixture, core_subckt(root), FIXTURE, ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames"]
+    for code in codes:
+        lines += [f"alterparam code = {code}", "reset", "ac dec 40 10k 10meg",
+                  "let mag_out = mag(v(outp) - v(outn))", f"wrdata {name}_code{code}.txt mag_out"]
+    lines += ["quit", ".endc", ".end"]
+    deck = work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = work / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=900)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise SystemExit(f"trim: ngspice failed on {deck}, see {log}")
+    found = {}
+    for code in codes:
+        data = f3db.measure([str(work / f"{name}_code{code}.txt"), "--form", "mag", "--column", "mag_out"])
+        found[code] = data["f3db_hz"]
+    return found
+
+
+def main():
+    root = Path.cwd()
+    work = Path(os.environ["SIGNOFF_DIR"])
+
+    # PICK AT 27 C AND 1.8 V
+    nominal = run_codes(root, work, "pick", list(CODES), point=True)
+    for code, value in nominal.items():
+        print(f"f3db_pick_code{code}_mhz = {value / 1e6:.5f}")
+    index = pick.nearest([nominal[code] for code in CODES], TARGET_HZ)
+    chosen = list(CODES)[index]
+
+    # HOLD AT THE CORNER'S SUPPLY AND TEMPERATURE
+    held = run_codes(root, work, "held", sorted({chosen, 3}), point=False)
+    print(f"code = {chosen}")
+    print(f"f3db_mhz = {held[chosen] / 1e6:.5f}")
+    print(f"f3db_untrimmed_mhz = {held[3] / 1e6:.5f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        raise SystemExit(f"trim: {error}")

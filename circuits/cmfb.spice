@@ -1,0 +1,23 @@
+* Resistive-sense continuous-time CMFB with a native NMOS error amplifier
+.subckt cmfb VDD VSS OUTP OUTN VCM CMC IB
+
+* SENSE
+XRSP  OUTP SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ 50 kOhm, light next to the 20 kOhm load
+XRSN  OUTN SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XCSP  OUTP SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF bypass, zero near 16 MHz
+XCSN  OUTN SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+
+* TAIL BIAS
+XMPD  IB   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMPM  NBD  IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMND  NBD  NBD  VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT   TAIL NBD  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 20 uA
+
+* ERROR AMPLIFIER
+* The loads are lvt diodes because a standard PMOS diode sits below VCM at
+* the slow corner and leaves the pair no drain voltage.
+XM1   CMC  SENSE TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XM2   DUMP VCM   TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XM3   CMC  CMC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ one sixth of each control device in the op amp
+XM4   DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+.ends cmfb

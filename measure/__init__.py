@@ -1,0 +1,1 @@
+from measure.waveform import MeasureError, Record, read
