@@ -27,3 +27,4 @@ RLOAD OUTP OUTN 20k
 CLP OUTP VSS 2p
 CLN OUTN VSS 2p
 .ends load
+

@@ -1,0 +1,216 @@
+SIKLO loop gain of each amplifier in place, differential and common mode
+
+.include ../circuits/siklo_core.spice
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF 0 iref dc 10u
+RREF iref 0 10meg
+CREF iref 0 1p
+
+* DAC
+IDACP inp 0 dc 50u
+RDACP inp 0 1meg
+CDACP inp 0 2p
+IDACN inn 0 dc 50u
+RDACN inn 0 1meg
+CDACN inn 0 2p
+
+* CORE
+XBIAS vdd 0 iref vdd vcm ib_oa1 ib_cm1 ib_oa2 ib_cm2 bias
+XS1 vdd 0 inp inn v1p v1n oa1p oa1n outp outn vcm ib_oa1 ib_cm1 clamp trim0 trim1 trim2 stage1
+XS2 vdd 0 v1p v1n outp outn oa2p oa2n vcm ib_oa2 ib_cm2 clamp trim0 trim1 trim2 stage2
+
+* LOOP BREAKS
+* Each amplifier output reaches its network through a 0 V source, and a current source
+* drives the amplifier side. Both are idle except during their own injection runs.
+VBREAKP1 v1p oa1p dc 0
+VBREAKN1 v1n oa1n dc 0
+IBREAKP1 0 oa1p dc 0
+IBREAKN1 0 oa1n dc 0
+VBREAKP2 outp oa2p dc 0
+VBREAKN2 outn oa2n dc 0
+IBREAKP2 0 oa2p dc 0
+IBREAKN2 0 oa2n dc 0
+
+* LOAD
+RLOAD outp outn 20k
+CLOADP outp 0 2p
+CLOADN outn 0 2p
+
+* MODE AND TRIM
+VCLAMP clamp 0 dc 0
+VTRIM0 trim0 0 dc 0
+VTRIM1 trim1 0 dc 0
+VTRIM2 trim2 0 dc 0
+
+.control
+set num_threads=1
+save v(v1p) v(v1n) v(outp) v(outn) vbreakp1#branch vbreakn1#branch vbreakp2#branch vbreakn2#branch
+let supply = @vdd[dc]
+
+* WORST CASES
+* These live in the constant plot, so every later analysis sees and updates the same vectors.
+setplot const
+let pm_oa1_deg = 1000
+let pm_oa2_deg = 1000
+let pm_cm1_deg = 1000
+let pm_cm2_deg = 1000
+let ugf_oa1_mhz = 0
+let ugf_oa2_mhz = 0
+let ugf_cm1_mhz = 0
+let ugf_cm2_mhz = 0
+let cases_oa1 = 0
+let cases_oa2 = 0
+let cases_cm1 = 0
+let cases_cm2 = 0
+
+foreach clamped 0 1
+  let level = $clamped * supply
+  alter vclamp dc = $&level
+  if $clamped = 0
+    set mode = filter
+  else
+    set mode = clamp
+  end
+
+  * DIFFERENTIAL LOOPS AT CODES 0 AND 7, COMMON MODE AT CODE 3
+  foreach code 0 7 3
+    let level = ($code - 2 * floor($code / 2)) * supply
+    alter vtrim0 dc = $&level
+    let level = (floor($code / 2) - 2 * floor($code / 4)) * supply
+    alter vtrim1 dc = $&level
+    let level = floor($code / 4) * supply
+    alter vtrim2 dc = $&level
+    if $code = 3
+      set loop = cm
+      set case = {$mode}
+      set sign = 1
+      set phase = 0
+    else
+      set loop = oa
+      set case = {$mode}_code{$code}
+      set sign = -1
+      set phase = 180
+    end
+
+    foreach amp 1 2
+      if $amp = 1
+        set netp = v1p
+        set netn = v1n
+      else
+        set netp = outp
+        set netn = outn
+      end
+      set usable = 1
+
+      * VOLTAGE INJECTION
+      set before = $curplot
+      alter vbreakp{$amp} acmag = 0.5
+      alter vbreakn{$amp} acmag = 0.5
+      alter vbreakn{$amp} acphase = $phase
+      ac dec 40 1k 3g
+      alter vbreakp{$amp} acmag = 0
+      alter vbreakn{$amp} acmag = 0
+      set voltage_run = $curplot
+      strcmp same $voltage_run $before
+      if $same = 0
+        set usable = 0
+      else
+        let network_voltage = v({$netp}) + $sign * v({$netn})
+      end
+
+      * CURRENT INJECTION
+      alter ibreakp{$amp} acmag = 0.5
+      alter ibreakn{$amp} acmag = 0.5
+      alter ibreakn{$amp} acphase = $phase
+      ac dec 40 1k 3g
+      alter ibreakp{$amp} acmag = 0
+      alter ibreakn{$amp} acmag = 0
+      set current_run = $curplot
+      strcmp same $current_run $voltage_run
+      if $same = 0
+        set usable = 0
+      end
+
+      * RETURN RATIO
+      * Double injection: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), which is the sum of the network
+      * side's shares of the two injections.
+      set crossed = 0
+      if $usable = 1
+        let network_current = -(vbreakp{$amp}#branch + $sign * vbreakn{$amp}#branch)
+        let t = 1 / ({$voltage_run}.network_voltage + network_current) - 1
+        let tdb = db(t)
+        let tre = real(t)
+        let tim = imag(t)
+        let points = length(tdb)
+        let above = tdb gt 0
+        let crossings = mean(abs(above[1,points-1] - above[0,points-2])) * (points - 1)
+        let first = tdb[0]
+        let last = tdb[points-1]
+        if crossings > 0.5 and first > 0 and last < 0
+          set crossed = 1
+        end
+      end
+
+      * PHASE MARGIN AT EVERY CROSSOVER
+      if $crossed = 1
+        let pm = 1000
+        let ugf = 0
+        let number = 1
+        while number < crossings + 0.5
+          meas ac crossover when tdb=0 cross=$&number > /dev/null
+          meas ac real_part find tre at=$&crossover > /dev/null
+          meas ac imaginary_part find tim at=$&crossover > /dev/null
+          let margin = 180 + 180 / pi * ph(real_part + j(imaginary_part))
+          if margin > 180
+            let margin = margin - 360
+          end
+          if margin < pm
+            let pm = margin
+            let ugf = crossover / 1e6
+          end
+          let number = number + 1
+        end
+        let pm_{$loop}{$amp}_{$case}_deg = pm
+        let ugf_{$loop}{$amp}_{$case}_mhz = ugf
+        print pm_{$loop}{$amp}_{$case}_deg ugf_{$loop}{$amp}_{$case}_mhz
+        let worst = pm_{$loop}{$amp}_deg
+        if pm < worst
+          let pm_{$loop}{$amp}_deg = pm
+          let ugf_{$loop}{$amp}_mhz = ugf
+        end
+        let count = cases_{$loop}{$amp}
+        let cases_{$loop}{$amp} = count + 1
+      else
+        if $usable = 1
+          echo "Error: no crossover of {$loop}{$amp} in {$case} between 1 kHz and 3 GHz"
+        else
+          echo "Error: an injection run of {$loop}{$amp} in {$case} gave no analysis"
+        end
+      end
+    end
+  end
+end
+
+* FIGURES
+* A loop prints its worst case only when every one of its cases gave a margin.
+foreach name oa1 oa2
+  let count = cases_{$name}
+  if count = 4
+    print pm_{$name}_deg ugf_{$name}_mhz
+  else
+    echo "Error: pm_{$name}_deg is missing a case"
+  end
+end
+foreach name cm1 cm2
+  let count = cases_{$name}
+  if count = 2
+    print pm_{$name}_deg ugf_{$name}_mhz
+  else
+    echo "Error: pm_{$name}_deg is missing a case"
+  end
+end
+.endc
+
+.end

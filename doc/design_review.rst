@@ -1,0 +1,78 @@
+Design review
+=============
+
+The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - No input pair had tail room near mid-supply
+     - At ss, 1.62 V, -40 C a pfet_01v8 pair has a threshold near 1.1 V, so with OA1's inputs at VCM in clamp mode its tail has -0.3 V of room. A pfet_01v8_lvt pair reaches only 0.14 V, and a standard NMOS pair sits near 0.8 V of threshold cold.
+     - Serious
+     - Native nfet_03v3_nvt input pairs in both op amps and both CMFB amplifiers, NMOS-input folded cascodes, VCM at 0.55 VDD, and a rule of 0.2 V of tail room at the slow corner in filter and clamp modes.
+     - headroom bench and the project's headroom row at every corner (0.48 V worst, slow), loops bench in both modes, startup_cm and wakeup rows at the slow corner
+   * - 2
+     - THD was judged at the wrong amplitude
+     - A full-scale tone gives about 0.88 Vppd at the fast corner (RFB low) and 1.10 Vppd at the slow corner, so HD3 read 2 to 3 dB better or worse than at 1 Vppd.
+     - Serious
+     - The tone bench measures the DC transimpedance first, sets the drive for 1.00 Vppd, raises the DAC common mode where a sink would go negative, and prints the drive.
+     - tone bench (drive_ua and vppd printed), thd row at every corner
+   * - 3
+     - The wake-up count was not tied to a valid supply
+     - With VDD ramping over 10 us and EN high, the clamp released at 2.2 us with VDD near 0.36 V, and with RST_N high at power-up READY was a reachable random state.
+     - Serious
+     - RST_N is held low by the SoC's power-on reset until VDD is in range (pin table). The startup bench ramps VDD over 20 us and releases RST_N 1 us after the ramp.
+     - startup_bias and startup_cm rows
+   * - 4
+     - Power-down current with CLK running was over budget
+     - EN low and CLK at 16 MHz at ff and 85 C: 14 clocked flops and the clock net gave about 9.7 uA against 2 uA.
+     - Serious
+     - CLK is gated by EN in one kit cell ahead of every flop, EN low resets the flops asynchronously, and the binding figure is taken with CLK running. The figure with CLK stopped is reported.
+     - idle bench and the power_down row (0.62 uA at fast with CLK running)
+   * - 5
+     - An EN glitch reached the analog gates
+     - A 1 ns low pulse on EN in READY reset the flops, closed the clamp and dropped READY for about 7 us. A pulse shorter than the reset pulse width could reset some flops and not others.
+     - Minor
+     - EN is specified glitch-free, from a flop of the SoC.
+     - the sequencer's self-checking bench with 0.5 ns and 5 ns EN pulses (not built yet, listed in signoff/pending)
+   * - 6
+     - Trim switches near mid-supply were near threshold
+     - An nfet_01v8 switch at node B has 0.73 V of gate drive at 1.62 V against 0.81 to 0.87 V of threshold cold, so its resistance rose 2 to 3 times between the 27 C pick and -40 C and moved f3db by 3 to 5 % at code 7.
+     - Minor
+     - Native NMOS trim switches with Ron C of each group at most 5 ns at the slow corner (3.1 ns simulated), and a switch line in the f3db budget.
+     - f3db row at its -40 C and 1.62 V points
+   * - 7
+     - Code 3 was the easy case for noise at the slow corner
+     - At the slow corner code 3 gives about 0.80 MHz, while a part trimmed there runs code 0 or 1 with more in-band RFB noise.
+     - Minor
+     - The noise bench reports the worst of the eight codes.
+     - noise row (worst code printed)
+   * - 8
+     - Swing figures were typical-corner ones
+     - At the slow corner RFB is 10.7 % high, so full scale swings 0.28 V a side at the output and 0.39 V at V1.
+     - Minor
+     - Output stages are sized for the slow-corner swings (300 uA a side in OA2, 200 uA peak load).
+     - thd row at the slow corner
+   * - 9
+     - The clamp could stay nearly open at the slow corner with every row passing
+     - At ss, 1.62 V, -40 C with the clamped nodes near 0.89 V, a standard NMOS gets 0.73 V of drive against about 0.8 V of threshold and the PMOS 0.89 V against 1.0 V. C1 bypasses the clamp in the loop bench, the headroom bench then sees filter-mode bias, and the wakeup bench with its DC input settles during BIAS. The capacitors would keep the charge of the last burst.
+     - Serious
+     - Native NMOS in both clamp gates (135 to 410 Ohm at the slow corner), and a project row on the voltage left on C1 and C2 at the end of the BIAS state, starting from charged capacitors with the DAC at full scale.
+     - clampres bench and the project's clamp_residue row (at most 100 mV) at every corner. With standard NMOS devices the slow corner leaves 333 mV, which is the planted fault clamp_standard_nmos.
+   * - 10
+     - Nothing said when IREF must be valid
+     - If the SoC turned the reference on with EN and it took 8 us to start, the clamp would release at about 2.1 us with no bias and READY would rise at about 7.1 us before the amplifiers work.
+     - Serious
+     - The pin table asks for IREF within its final value at least 1 us before EN rises. The wakeup and burst benches start the reference from zero exactly 1 us before EN.
+     - wakeup and burst benches
