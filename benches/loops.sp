@@ -47,11 +47,11 @@ VTRIM2 trim2 0 dc 0
 .control
 set num_threads=1
 save v(v1p) v(v1n) v(outp) v(outn) vbreakp1#branch vbreakn1#branch vbreakp2#branch vbreakn2#branch
-let supply = @vdd[dc]
 
 * WORST CASES
 * These live in the constant plot, so every later analysis sees and updates the same vectors.
 setplot const
+let supply = @vdd[dc]
 let pm_oa1_deg = 1000
 let pm_oa2_deg = 1000
 let pm_cm1_deg = 1000
@@ -134,8 +134,8 @@ foreach clamped 0 1
       end
 
       * RETURN RATIO
-      * Double injection: 1/(1+T) = 1/(1+Tv) + 1/(1+Ti), which is the sum of the network
-      * side's shares of the two injections.
+      * Middlebrook's double injection, 1/(1+T) = 1/(1+Tv) + 1/(1+Ti). With unit injections
+      * the two terms are the network side's voltage and the network side's share of the current.
       set crossed = 0
       if $usable = 1
         let network_current = -(vbreakp{$amp}#branch + $sign * vbreakn{$amp}#branch)

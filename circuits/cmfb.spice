@@ -16,8 +16,8 @@ XMT   TAIL NBD  VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=
 * ERROR AMPLIFIER
 * The loads are lvt diodes because a standard PMOS diode sits below VCM at
 * the slow corner and leaves the pair no drain voltage.
-XM1   CMC  SENSE TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
-XM2   DUMP VCM   TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=20 l=0.6 nf=2 ad=2.9 as=5.8 pd=22.6 ps=45.2
+XM1   CMC  SENSE TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ small gm keeps the CM loop near 25 MHz, 55 deg at fast
+XM2   DUMP VCM   TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM3   CMC  CMC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ one sixth of each control device in the op amp
 XM4   DUMP DUMP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 .ends cmfb

@@ -17,8 +17,8 @@ XMPM3 NT   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 XMNT  NT   NT   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ plain diode, its drain near the tail's
 
 * INPUT PAIR
-XM1   FN   INP  TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7 $ native: 0.3 V or more of tail room at node B
-XM2   FP   INN  TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=40 l=0.6 nf=4 ad=5.8 as=8.7 pd=45.8 ps=68.7
+XM1   FN   INP  TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.6 nf=6 ad=8.7 as=11.6 pd=66.5 ps=88.7 $ native, 36 um2 a device for the output offset
+XM2   FP   INN  TAIL VSS sky130_fd_pr__nfet_03v3_nvt w=60 l=0.6 nf=6 ad=8.7 as=11.6 pd=66.5 ps=88.7
 XMT   TAIL NT   VSS  VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=10 ad=5.8 as=6.96 pd=49.6 ps=59.5 $ 100 uA
 
 * FOLDING SOURCES

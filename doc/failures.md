@@ -31,3 +31,7 @@ At l = 0.6 with w = 12 and a PMOS of w = 10, the clamp reached 758 Ohm at 1.3 V 
 ## Reference off in the operating point
 
 The bench reference was first a PWL source that steps to 10 uA at a delay. With a delay of zero its value at t = 0 is zero, so every operating point ran with the bias off, the dynamic gmin stepping failed, and the tone bench found no transimpedance. The fixture now has a DC reference for operating-point benches and a separate one that switches on from zero for the wake-up benches.
+
+## Common-mode loops short of phase margin at the fast corner
+
+The first loops run gave both common-mode loops 42 to 43 deg at the fast corner, with crossover near 33 MHz, against the 45 deg of the specification. A larger sense bypass capacitor (0.2 to 0.5 pF) moved the margin by less than 1 deg, so the sense network was not the cause. The error amplifier's pair went from w = 20 to w = 5, which lowers the CM loop gain to a 26 MHz crossover and gives 55 deg at the fast corner. The static CM error rose from 29 to 34 mV at clamp release (startup bench, fast), inside its 50 mV row.
