@@ -1,6 +1,6 @@
 SIKLO loop gain of each amplifier in place, differential and common mode
 
-.include ../circuits/siklo_core.spice
+.include circuits/siklo_core.spice
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
@@ -154,6 +154,8 @@ foreach clamped 0 1
       end
 
       * PHASE MARGIN AT EVERY CROSSOVER
+      * The crossings were counted first, so these measures cannot fail. Their output is
+      * discarded to keep the log to the figures.
       if $crossed = 1
         let pm = 1000
         let ugf = 0
