@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+
 import argparse
 import json
 import re
@@ -48,7 +49,8 @@ def net_names(module):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Write a Yosys gate-level netlist as a SPICE subcircuit over the kit cells.")
+    parser = argparse.ArgumentParser(
+        description="Write a Yosys gate-level netlist as a SPICE subcircuit over the kit cells.")
     parser.add_argument("netlist", type=Path, help="Yosys JSON netlist")
     parser.add_argument("kit", type=Path, help="kit cell netlist (.subckt lines)")
     parser.add_argument("output", type=Path)
@@ -84,6 +86,8 @@ def main():
             if bit not in CONSTANTS:
                 fail(f"undefined constant {bit!r}")
             return CONSTANTS[bit]
+        if bit not in names:
+            fail(f"net bit {bit} has no name in {arguments.netlist}")
         return names[bit]
 
     # INSTANCES

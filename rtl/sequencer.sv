@@ -19,8 +19,9 @@ module sequencer (
 
   // CLOCK GATE AND RESET
 
-  // EN is glitch-free and EN low holds every flop in reset, so a plain AND gate is enough.
-  // Only the first synchroniser stage can see a runt edge when EN rises, and its D differs from its Q.
+  // A plain AND gate is enough because EN is glitch-free and EN low holds every flop in reset.
+  // A runt edge as EN rises can change only the first synchroniser stage, the one flop whose D
+  // then differs from its reset value.
   sky130_fd_sc_hd__and2_1 clock_gate (
       .A(clk),
       .B(en),
@@ -44,8 +45,9 @@ module sequencer (
 
   // BIAS, SETTLE AND READY
 
-  // The state is held in the output flops (BIAS is bias_on and clamp, SETTLE is bias_on alone).
-  // The count stops in READY, so nothing but the clock pins toggles during a burst.
+  // The output flops hold the state. OFF has bias_on low, BIAS has clamp high, SETTLE has
+  // neither clamp nor ready, and READY has ready. The count stops in READY, so nothing but
+  // the clock pins toggles during a burst.
   always_ff @(posedge gated_clock or negedge reset_n) begin
     if (!reset_n) begin
       count <= '0;

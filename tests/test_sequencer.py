@@ -43,7 +43,7 @@ def simulate(deck, waveform, folder, required):
     seconds = time.monotonic() - start
     log = result.stdout + result.stderr
     assert result.returncode == 0, f"ngspice exited with {result.returncode}\n{log[-3000:]}"
-    for marker in ("failed to load", "Cannot open", "Error", "error:"):
+    for marker in ("failed to load", "Cannot open", "mismatched", "Error", "error:"):
         assert marker not in log, f"ngspice reported {marker!r}\n{log[-3000:]}"
 
     path = folder / waveform
