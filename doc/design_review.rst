@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification.
+The plan was reviewed before any design work by readers who had no part in it, as recorded in the project's shared design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - At ss, 1.62 V, -40 C a pfet_01v8 pair has a threshold near 1.1 V, so with OA1's inputs at VCM in clamp mode its tail has -0.3 V of room. A pfet_01v8_lvt pair reaches only 0.14 V, and a standard NMOS pair sits near 0.8 V of threshold cold.
      - Serious
      - Native nfet_03v3_nvt input pairs in both op amps and both CMFB amplifiers, NMOS-input folded cascodes, VCM at 0.55 VDD, and a rule of 0.2 V of tail room at the slow corner in filter and clamp modes.
-     - headroom bench and the project's headroom row at every corner (0.48 V worst, slow), loops bench in both modes, startup_cm and wakeup rows at the slow corner
+     - headroom bench and the project's headroom row at every corner (0.50 V worst, slow, schematic, from the sign-off run whose values are in doc/values.csv), loops bench in both modes, startup_cm and wakeup rows at the slow corner
    * - 2
      - THD was judged at the wrong amplitude
      - A full-scale tone gives about 0.88 Vppd at the fast corner (RFB low) and 1.10 Vppd at the slow corner, so HD3 read 2 to 3 dB better or worse than at 1 Vppd.
@@ -39,7 +39,7 @@ Findings
      - EN low and CLK at 16 MHz at ff and 85 C: 14 clocked flops and the clock net gave about 9.7 uA against 2 uA.
      - Serious
      - CLK is gated by EN in one kit cell ahead of every flop, EN low resets the flops asynchronously, and the binding figure is taken with CLK running. The figure with CLK stopped is reported.
-     - idle bench and the power_down row (0.62 uA at fast with CLK running)
+     - idle bench and the power_down row (0.62 uA at fast with CLK running, schematic, same run)
    * - 5
      - An EN glitch reached the analog gates
      - A 1 ns low pulse on EN in READY reset the flops, closed the clamp and dropped READY for about 7 us. A pulse shorter than the reset pulse width could reset some flops and not others.
@@ -50,7 +50,7 @@ Findings
      - Trim switches near mid-supply were near threshold
      - An nfet_01v8 switch at node B has 0.73 V of gate drive at 1.62 V against 0.81 to 0.87 V of threshold cold, so its resistance rose 2 to 3 times between the 27 C pick and -40 C and moved f3db by 3 to 5 % at code 7.
      - Minor
-     - Native NMOS trim switches with Ron C of each group at most 5 ns at the slow corner (3.1 ns simulated), and a switch line in the f3db budget.
+     - Native NMOS trim switches with Ron C of each group at most 5 ns at the slow corner (3.1 ns in a schematic block deck of the bank, not kept).
      - f3db row at its -40 C and 1.62 V points
    * - 7
      - Code 3 was the easy case for noise at the slow corner
@@ -68,8 +68,8 @@ Findings
      - The clamp could stay nearly open at the slow corner with every row passing
      - At ss, 1.62 V, -40 C with the clamped nodes near 0.89 V, a standard NMOS gets 0.73 V of drive against about 0.8 V of threshold and the PMOS 0.89 V against 1.0 V. C1 bypasses the clamp in the loop bench, the headroom bench then sees filter-mode bias, and the wakeup bench with its DC input settles during BIAS. The capacitors would keep the charge of the last burst.
      - Serious
-     - Native NMOS in both clamp gates (135 to 410 Ohm at the slow corner), and a project row on the voltage left on C1 and C2 at the end of the BIAS state, starting from charged capacitors with the DAC at full scale.
-     - clampres bench and the project's clamp_residue row (at most 100 mV) at every corner. With standard NMOS devices the slow corner leaves 333 mV, which is the planted fault clamp_standard_nmos.
+     - Native NMOS in both clamp gates (135 to 410 Ohm at the slow corner in a schematic block deck of the clamp, not kept), and a project row on the voltage left on C1 and C2 at the end of the BIAS state, starting from charged capacitors with the DAC at full scale.
+     - clampres bench and the project's clamp_residue row (at most 100 mV) at every corner. With standard NMOS devices the slow corner leaves 333 mV (`signoff sim` of clampres on a patched copy, schematic), which is the planted fault clamp_standard_nmos.
    * - 10
      - Nothing said when IREF must be valid
      - If the SoC turned the reference on with EN and it took 8 us to start, the clamp would release at about 2.1 us with no bias and READY would rise at about 7.1 us before the amplifiers work.

@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Figures are from schematic runs of the bench named.
+Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from a schematic simulation. Where an entry names the design deck, that was a working deck with the op amps, their CMFB and plain R and C in place of the kit's passives, run once per corner with `signoff sim` and not kept. The block decks of the clamp were kept outside the repository too.
 
 ## CMFB error amplifier with no drain voltage
 
