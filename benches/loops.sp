@@ -1,20 +1,17 @@
 SIKLO loop gain of each amplifier in place, differential and common mode
 
 .include circuits/siklo_core.spice
+.include benches/include/fixture.spice
 
 * SUPPLY AND REFERENCE
 VDD vdd 0 {vdd}
-IREF 0 iref dc 10u
-RREF iref 0 10meg
-CREF iref 0 1p
+XREF iref 0 reference
 
 * DAC
 IDACP inp 0 dc 50u
-RDACP inp 0 1meg
-CDACP inp 0 2p
 IDACN inn 0 dc 50u
-RDACN inn 0 1meg
-CDACN inn 0 2p
+XPORTP inp 0 dac_port
+XPORTN inn 0 dac_port
 
 * CORE
 XBIAS vdd 0 iref vdd vcm ib_oa1 ib_cm1 ib_oa2 ib_cm2 bias
@@ -34,9 +31,7 @@ IBREAKP2 0 oa2p dc 0
 IBREAKN2 0 oa2n dc 0
 
 * LOAD
-RLOAD outp outn 20k
-CLOADP outp 0 2p
-CLOADN outn 0 2p
+XLOAD outp outn 0 load
 
 * MODE AND TRIM
 VCLAMP clamp 0 dc 0

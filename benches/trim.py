@@ -53,8 +53,6 @@ def run_codes(root, work, name, codes, point):
         lines += [f"alterparam code = {code}", "reset", "ac dec 40 10k 10meg",
                   "let mag_out = mag(v(outp) - v(outn))", f"wrdata {name}_code{code}.txt mag_out"]
     lines += ["quit", ".endc", ".end"]
-    # The kit's models need ngspice's HSPICE compatibility, which a plain run does not set.
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     deck = work / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n")
     log = work / f"{name}.log"

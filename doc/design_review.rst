@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it, as recorded in the project's shared design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification.
+The plan was reviewed before any design work by readers who had no part in it, as recorded in the project's shared design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are schematic figures from the sign-off run whose values are in doc/values.csv, unless another run is named.
 
 Findings
 --------
@@ -21,7 +21,7 @@ Findings
      - At ss, 1.62 V, -40 C a pfet_01v8 pair has a threshold near 1.1 V, so with OA1's inputs at VCM in clamp mode its tail has -0.3 V of room. A pfet_01v8_lvt pair reaches only 0.14 V, and a standard NMOS pair sits near 0.8 V of threshold cold.
      - Serious
      - Native nfet_03v3_nvt input pairs in both op amps and both CMFB amplifiers, NMOS-input folded cascodes, VCM at 0.55 VDD, and a rule of 0.2 V of tail room at the slow corner in filter and clamp modes.
-     - headroom bench and the project's headroom row at every corner (0.50 V worst, slow, schematic, from the sign-off run whose values are in doc/values.csv), loops bench in both modes, startup_cm and wakeup rows at the slow corner
+     - headroom bench and the project's headroom row at every corner (0.50 V worst, slow), loops bench in both modes, startup_cm and wakeup rows at the slow corner
    * - 2
      - THD was judged at the wrong amplitude
      - A full-scale tone gives about 0.88 Vppd at the fast corner (RFB low) and 1.10 Vppd at the slow corner, so HD3 read 2 to 3 dB better or worse than at 1 Vppd.
@@ -39,7 +39,7 @@ Findings
      - EN low and CLK at 16 MHz at ff and 85 C: 14 clocked flops and the clock net gave about 9.7 uA against 2 uA.
      - Serious
      - CLK is gated by EN in one kit cell ahead of every flop, EN low resets the flops asynchronously, and the binding figure is taken with CLK running. The figure with CLK stopped is reported.
-     - idle bench and the power_down row (0.62 uA at fast with CLK running, schematic, same run)
+     - idle bench and the power_down row (0.62 uA at fast with CLK running)
    * - 5
      - An EN glitch reached the analog gates
      - A 1 ns low pulse on EN in READY reset the flops, closed the clamp and dropped READY for about 7 us. A pulse shorter than the reset pulse width could reset some flops and not others.

@@ -35,7 +35,3 @@ The bench reference was first a PWL source that steps to 10 uA at a delay. With 
 ## Common-mode loops short of phase margin at the fast corner
 
 The first loops run gave both common-mode loops 42 to 43 deg at the fast corner, with crossover near 33 MHz, against the 45 deg of the specification. A larger sense bypass capacitor (0.2 to 0.5 pF) moved the margin by less than 1 deg, so the sense network was not the cause. The error amplifier's pair went from w = 20 to w = 5, which lowers the CM loop gain to a 26 MHz crossover and gives 55 deg at the fast corner. The static CM error rose from 29 to 34 mV at clamp release (startup bench, fast), inside its 50 mV row.
-
-## Trim search without HSPICE compatibility
-
-The trim search runs ngspice itself, and its first decks ran without the HSPICE compatibility mode that the kit's models expect, which ngspice applies only when told. Nothing failed, but the results were not those of the other benches. The search now writes `set ngbehavior=hsa` into its run folder's start-up file. The -3 dB frequency at tt, code 3, moved from 1.0126 to 1.0130 MHz.
