@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it, as recorded in the project's shared design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are schematic figures from the sign-off run whose values are in doc/values.csv, unless another run is named.
+The plan was reviewed before any design work by readers who had no part in it, as recorded in the SIKLO design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are schematic figures from the sign-off run whose values are in doc/values.csv, unless another run is named.
 
 Findings
 --------

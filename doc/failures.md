@@ -35,3 +35,11 @@ The bench reference was first a PWL source that steps to 10 uA at a delay. With 
 ## Common-mode loops short of phase margin at the fast corner
 
 The first loops run gave both common-mode loops 42 to 43 deg at the fast corner, with crossover near 33 MHz, against the 45 deg of the specification. A larger sense bypass capacitor (0.2 to 0.5 pF) moved the margin by less than 1 deg, so the sense network was not the cause. The error amplifier's pair went from w = 20 to w = 5, which lowers the CM loop gain to a 26 MHz crossover and gives 55 deg at the fast corner. The static CM error rose from 29 to 34 mV at clamp release (startup bench, fast), inside its 50 mV row.
+
+## Smaller output stage in OA1
+
+OA1 drives only RFF, the C1 bank's bottom plates and its CMFB sense, so we tried halving its output stage to 150 uA a side. Its differential loop then fell to 58 deg at the fast corner (loops bench, schematic, on a scratch copy), below the 60 deg of the specification, and the common-mode loop to 47 deg. OA1 keeps the 300 uA stage of OA2.
+
+## Transimpedance lost across a reset in the tone bench
+
+The tone bench measures the DC transimpedance in two operating points with a parameter change and a `reset` between them. Vectors made with `let` belong to the plot of the first run, so the second could not see them and the drive came out empty. The bench now carries the first output voltage across in a control-language variable.
