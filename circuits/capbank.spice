@@ -62,11 +62,4 @@ XI1N trim1_b TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XI2P trim2_b TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XI2N trim2_b TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ESTIMATED PARASITICS
-* Estimate, bottom plates: 33 units of 12.1 fF each. The met3 plate is 25.33 um square (0.14 um enclosure of the MIM),
-* 642 um^2 at 12.37 aF/um^2 plus 101 um of edge at 41 aF/um, from the met3-to-substrate values of the kit's Magic extraction rules.
-CBP OUT VSS 400f
-* Estimate, VG wiring: about 500 um of met4 top-plate strap and feed at 0.1 fF/um.
-CVG VG VSS 50f
-
 .ends

@@ -2,8 +2,16 @@
 .subckt cmfb VDD VSS OUTP OUTN VCM CMC IB
 
 * SENSE
-XRSP  OUTP SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=105 $ 50 kOhm, light next to the 20 kOhm load
-XRSN  OUTN SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=105
+* 50 kOhm a side, light next to the 20 kOhm load. Four segments a side, interdigitated
+* between dummies, each sized to 12.5 kOhm with its own head.
+XRSP1 OUTP sp1 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSP2 sp1 sp2 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSP3 sp2 sp3 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSP4 sp3 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSN1 OUTN sn1 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSN2 sn1 sn2 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSN3 sn2 sn3 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
+XRSN4 sn3 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
 XCSP  OUTP SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF bypass, zero near 16 MHz
 XCSN  OUTN SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 

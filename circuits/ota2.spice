@@ -8,7 +8,7 @@ XMPD  PR   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 XMPDC IB   PCD  PR  VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode density
 XMPM1 NR   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMNDC NR   NCD  NS  VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode density
-XMND  NS   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4 um fingers like every NMOS sink
+XMND  NS   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 4 um fingers at the sinks' length
 XMPM2 NCD  IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMNCD NCD  NCD  VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ sets about 0.25 V across the sinks
 XMNM1 PCD  NT   VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -32,8 +32,8 @@ XM5   O1N  PCD  FN  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 
 XM6   O1P  PCD  FP  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8
 XM7   O1N  NCD  XN  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.6 ps=14.4
 XM8   O1P  NCD  XP  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.6 ps=14.4
-XM9   XN   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8 $ 40 uA
-XM10  XP   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8
+XM9   XN   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=38.4 ps=48 $ 40 uA, l=2 for a quarter of the flicker noise at l=1
+XM10  XP   NR   VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=38.4 ps=48
 
 * OUTPUT STAGE
 * 300 uA a side covers the 200 uA peak into R1, RFB and the load at the slow corner

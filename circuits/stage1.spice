@@ -18,6 +18,9 @@ XC1N  INN V1P TRIM0 TRIM1 TRIM2 VDD VSS capbank
 XCL   VDD VSS INP V1N INN V1P CLAMP clamp
 
 * RFB PAIR
-XRFBP OUTP INP VSS sky130_fd_pr__res_high_po w=2.85 l=42.57 $ 5 kOhm with its head
-XRFBN OUTN INN VSS sky130_fd_pr__res_high_po w=2.85 l=42.57
+* Two segments a side, drawn ABBA between dummies. Each carries its own head, so each is sized to 2.5 kOhm.
+XRFBP1 OUTP rfbp VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFBP2 rfbp INP  VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFBN1 OUTN rfbn VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFBN2 rfbn INN  VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 .ends stage1

@@ -12,13 +12,28 @@ XOA   VDD VSS BP BN OA2P OA2N CMC IB_OA ota2
 XCM   VDD VSS OUTP OUTN VCM CMC IB_CM cmfb
 
 * RFF PAIR
-XRFFP V1N BP VSS sky130_fd_pr__res_high_po w=2.85 l=42.57 $ 5 kOhm with its head
-XRFFN V1P BN VSS sky130_fd_pr__res_high_po w=2.85 l=42.57
+* Segmented like RFB, so the ratios track: two 2.5 kOhm pieces a side with their heads
+XRFFP1 V1N rffp VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFFP2 rffp BP  VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFFN1 V1P rffn VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
+XRFFN2 rffn BN  VSS sky130_fd_pr__res_high_po w=2.85 l=20.66
 
 * C2 AND R1 PAIRS
 XC2P  BP OUTN TRIM0 TRIM1 TRIM2 VDD VSS capbank
 XC2N  BN OUTP TRIM0 TRIM1 TRIM2 VDD VSS capbank
-XR1P  BP OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=29.78 $ 3.54 kOhm sets Q to 0.707
-XR1N  BN OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=29.78
+* 3.54 kOhm sets Q to 0.707, in two 1.77 kOhm pieces with their heads
+XR1P1 BP r1p VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
+XR1P2 r1p OUTN VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
+XR1N1 BN r1n VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
+XR1N2 r1n OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
 XCL   VDD VSS BP OUTN BN OUTP CLAMP clamp
+
+* ESTIMATED PARASITICS
+* Estimate, bottom plates of one bank: 33 units of 12.1 fF. Each met3 plate is 25.33 um square (0.14 um enclosure of the MIM),
+* 642 um^2 at 12.37 aF/um^2 plus 101 um of edge at 41 aF/um, from the met3-to-substrate values of the kit's Magic extraction rules.
+CBPP OUTN VSS 400f
+CBPN OUTP VSS 400f
+* Estimate, top-plate wiring of one bank: about 500 um of met4 strap and feed at 0.1 fF/um.
+CVGP BP VSS 50f
+CVGN BN VSS 50f
 .ends stage2
