@@ -1,15 +1,19 @@
 PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ := build/seq
+LAYOUT := build/layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres
 CONFIG := signoff/siklo.toml
+STAGE1 := signoff/stage1.toml
 
-.PHONY: all build seq gl results test check clean
+.PHONY: all build seq gl layout plot results test check crossings montecarlo clean
 
 all: results
 
-build: seq gl
+build: seq gl layout
 
 seq: $(SEQ)/sequencer_cosim.so
 
@@ -36,6 +40,19 @@ $(SEQ)/sequencer_gl.spice: rtl/sequencer.sv flow/synth.ys flow/gl2spice.py
 	python3 flow/gl2spice.py $(SEQ)/sequencer_gl.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --name sequencer_gl
 
+# STAGE1 LAYOUT
+# Magic in batch exits 0 whatever the script did, so the GDS itself is the test.
+layout: $(LAYOUT)/stage1.gds
+
+$(LAYOUT)/stage1.gds: layout/stage1.tcl
+	rm -f $@
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/stage1.tcl < /dev/null > magic.log 2>&1
+	@test -s $@ || { tail -n 20 $(LAYOUT)/magic.log; echo "layout: no $@"; exit 1; }
+
+plot: $(LAYOUT)/stage1.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/stage1_layout.png
+
 # TYPICAL-CORNER RESULTS
 # One bench at a time at tt; each leaves its table in its own run folder.
 results: build
@@ -45,6 +62,8 @@ results: build
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 		tail -n +3 build/signoff/siklo.sim.$$bench/spec/table.md >> build/results.md; \
 	done
+	@signoff sim $(STAGE1) stage1loop --corner tt || exit 1
+	@tail -n +3 build/signoff/stage1.sim.stage1loop/spec/table.md >> build/results.md
 	@echo "results table: build/results.md"
 
 # CHECKS
@@ -55,6 +74,14 @@ check: test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(STAGE1)
+
+# RECORDS OUTSIDE CI
+crossings: build
+	python3 benches/record.py crossings
+
+montecarlo: build
+	python3 benches/record.py montecarlo
 
 clean:
 	rm -rf build

@@ -4,6 +4,9 @@ SIKLO idle: power-down current with EN low, sequencer at gate level
 .include build/seq/sequencer_gl.spice
 
 * DAC and reference off
+.param idac=0
+IDACP inp 0 {idac}
+IDACN inn 0 {idac}
 XPORTP inp 0 dac_port
 XPORTN inn 0 dac_port
 RREF iref 0 10meg
@@ -27,7 +30,7 @@ XLOAD outp outn 0 load
 
 .control
 set num_threads=1
-save vdd#branch bias_on clamp ready
+save vdd#branch bias_on clamp ready inp
 
 * CLOCK RUNNING
 * Averaged over 32 whole clock periods, well after the reset.
@@ -43,5 +46,15 @@ tran 1n 3u 0 5n
 meas tran i_stop avg vdd#branch from=1u to=3u
 let i_pd_stopped_ua = -1e6*i_stop
 echo "i_pd_stopped_ua = $&i_pd_stopped_ua"
+
+* DAC LEFT ON
+alterparam clock = 1
+alterparam idac = 50u
+reset
+tran 1n 3u 0 5n
+meas tran i_dac avg vdd#branch from=1u to=3u
+meas tran v_inp_dac_on avg v(inp) from=1u to=3u
+let i_pd_dac_on_ua = -1e6*i_dac
+echo "i_pd_dac_on_ua = $&i_pd_dac_on_ua"
 .endc
 .end

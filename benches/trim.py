@@ -39,10 +39,23 @@ def core_subckt(root):
     return found.group(0)
 
 
-def run_codes(root, work, name, codes, point):
+def schematic_stage1(root, cells):
+    """The cells with stage1 as its schematic, whatever netlist of it sign-off gave."""
+    found = re.search(r"^\.subckt stage1 .*?^\.ends\b[^\n]*$", cells, re.M | re.S | re.I)
+    if not found:
+        raise SystemExit("trim: no stage1 subcircuit in the netlist")
+    folder = root / "circuits"
+    text = (folder / "stage1.spice").read_text()
+    text = re.sub(r"^\.include\s+(\S+)\s*$", lambda line: (folder / line.group(1)).read_text(), text, flags=re.M)
+    return cells[:found.start()] + text + cells[found.end():]
+
+
+def run_codes(root, work, name, codes, point, schematic=False):
     """One AC sweep for each code; returns {code: f3db in Hz}."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    if schematic:
+        cells = schematic_stage1(root, cells)
     fixture = (root / "benches" / "include" / "fixture.spice").read_text()
     lines = [f"SIKLO trim {name}", header]
     if point:
@@ -79,6 +92,12 @@ def main():
         print(f"f3db_pick_code{code}_mhz = {value / 1e6:.5f}")
     index = pick.nearest([nominal[code] for code in CODES], TARGET_HZ)
     chosen = list(CODES)[index]
+
+    # SHIFT FROM THE SCHEMATIC STAGE1
+    # Zero while stage1 is simulated as its schematic; with the layout it is the extraction's share.
+    reference = run_codes(root, work, "schematic", [0, 7], point=True, schematic=True)
+    for code, value in reference.items():
+        print(f"f3db_shift_code{code}_pct = {100 * (nominal[code] / value - 1):.3f}")
 
     # HOLD AT THE CORNER'S SUPPLY AND TEMPERATURE
     held = run_codes(root, work, "held", sorted({chosen, 3}), point=False)
