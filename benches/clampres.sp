@@ -20,8 +20,10 @@ VT2 t2 0 0
 XCORE vdd 0 inp inn outp outn iref bias_on clamp t0 t1 t2 siklo_core
 XLOAD outp outn 0 load
 
-* Both capacitor pairs start charged as at the end of a full-scale burst.
+* Both capacitor pairs start charged as at the end of a full-scale burst, with the virtual
+* grounds at mid-supply, where the clamp's devices have the least gate drive.
 .ic v(xcore.v1p)={0.55*vdd+0.4} v(xcore.v1n)={0.55*vdd-0.4} v(outp)={0.55*vdd+0.3} v(outn)={0.55*vdd-0.3}
++ v(inp)={0.55*vdd} v(inn)={0.55*vdd} v(xcore.xs2.bp)={0.55*vdd} v(xcore.xs2.bn)={0.55*vdd}
 
 .control
 set num_threads=1

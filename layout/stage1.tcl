@@ -30,12 +30,12 @@ proc draw_s1_array {} {
     set pitch_y [expr {5090 + $channel}]
     set half_x 2691
     set half_y 2545
-    set strap_offset [dict create vss -1800 v1n 0 v1p 1800]
 
     # Right side columns: bottom-plate buses on met3, then the virtual-ground
     # buses on met5, the switches, their control lines and the trim-group buses.
     set array_right [expr {6 * $pitch_x + $half_x}]
     set bus_x [dict create v1n [expr {$array_right + 1000}] v1p [expr {$array_right + 2600}]]
+    set bus_width 300
     set series_x [expr {$array_right + 12600}]
     set vertical_x [dict create]
     set shield_x {}
@@ -74,8 +74,17 @@ proc draw_s1_array {} {
         paint $layer
     }]]
 
+    # met3 to met1 via stack
+    set via_stack [list {x y} [string map [list @RECT $rect] {
+        apply {@RECT} m2 [expr {$x - 50}] [expr {$y - 150}] [expr {$x + 50}] [expr {$y + 150}]
+        apply {@RECT} via2 [expr {$x - 30}] [expr {$y + 50}] [expr {$x + 30}] [expr {$y + 110}]
+        apply {@RECT} via1 [expr {$x - 30}] [expr {$y - 110}] [expr {$x + 30}] [expr {$y - 50}]
+        apply {@RECT} m1 [expr {$x - 50}] [expr {$y - 150}] [expr {$x + 50}] [expr {$y - 10}]
+    }]]
+
     # MIM UNITS
     set grid [dict create]
+    set plate_net [dict create]
     for {set j -4} {$j <= 4} {incr j} {
         for {set i -6} {$i <= 6} {incr i} {
             set letter D
@@ -91,41 +100,49 @@ proc draw_s1_array {} {
             set coverage [expr {$letter eq "D" ? 100 : 20}]
             magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 unit_[expr {$i + 6}]_[expr {$j + 4}] w 25.05 l 25.05 ccov $coverage
 
-            # Bottom plate is widened on the left to take the via2 to its strap.
+            # Bottom plate is widened on the left to take the taps and via stacks.
             apply $rect m3 [expr {$unit_x - 3091}] [expr {$unit_y - $half_y}] [expr {$unit_x - $half_x}] [expr {$unit_y + $half_y}]
             if {$letter eq "D"} {
-                set net vss
+                dict set plate_net $i,$j vss
                 apply $rect m4 [expr {$unit_x + 2320}] [expr {$unit_y - 1000}] [expr {$unit_x + 2591}] [expr {$unit_y + 1000}]
             } else {
-                set net $bottom_net($letter)
+                dict set plate_net $i,$j $bottom_net($letter)
             }
-            set strap_y [expr {$unit_y + [dict get $strap_offset $net]}]
-            apply $rect via2 [expr {$unit_x - 3050}] [expr {$strap_y - 300}] [expr {$unit_x - 2730}] [expr {$strap_y + 300}]
         }
     }
 
-    # BOTTOM-PLATE STRAPS
-    set strap_list {}
+    # BOTTOM-PLATE BRIDGES
+    # Neighbouring plates of one net are joined on met3 across the gap, so a run needs one tap.
     for {set j -4} {$j <= 4} {incr j} {
         set unit_y [expr {$j * $pitch_y}]
-        set strap_y [expr {$unit_y + [dict get $strap_offset vss]}]
-        apply $rect m2 [expr {-$left_bus - 1000}] [expr {$strap_y - 400}] [expr {6 * $pitch_x - 2600}] [expr {$strap_y + 400}]
-        apply $rect via2 [expr {-$left_bus - 800}] [expr {$strap_y - 300}] [expr {-$left_bus - 200}] [expr {$strap_y + 300}]
-        if {abs($j) == 4} continue
-        foreach net {v1n v1p} {
-            set strap_y [expr {$unit_y + [dict get $strap_offset $net]}]
-            set bus_left [dict get $bus_x $net]
-            apply $rect m2 [expr {-6 * $pitch_x - 3091}] [expr {$strap_y - 400}] [expr {$bus_left + 1000}] [expr {$strap_y + 400}]
-            apply $rect via2 [expr {$bus_left + 200}] [expr {$strap_y - 300}] [expr {$bus_left + 800}] [expr {$strap_y + 300}]
-            lappend strap_list [list [expr {$strap_y - 400}] [expr {$strap_y + 400}] [expr {$bus_left + 1000}]]
+        for {set i -6} {$i < 6} {incr i} {
+            if {[dict get $plate_net $i,$j] ne [dict get $plate_net [expr {$i + 1}],$j]} continue
+            apply $rect m3 [expr {$i * $pitch_x + $half_x}] [expr {$unit_y - $half_y}] [expr {($i + 1) * $pitch_x - 3091}] [expr {$unit_y + $half_y}]
         }
     }
-    foreach net {v1n v1p} {
-        set bus_left [dict get $bus_x $net]
-        apply $rect m3 $bus_left [expr {-4 * $pitch_y}] [expr {$bus_left + 1000}] [expr {4 * $pitch_y}]
-    }
+
+    # DUMMY TIES
     apply $rect m3 [expr {-$left_bus - 1000}] [lindex $vss_rail 0] [expr {-$left_bus}] [expr {4 * $pitch_y + $half_y}]
     apply $rect via3 [expr {-$left_bus - 900}] [expr {[lindex $vss_rail 0] + 200}] [expr {-$left_bus - 100}] [expr {[lindex $vss_rail 1] - 200}]
+    for {set j -4} {$j <= 4} {incr j} {
+        set unit_y [expr {$j * $pitch_y}]
+        apply $rect m3 [expr {-$left_bus}] [expr {$unit_y - 500}] [expr {-6 * $pitch_x - 3091}] [expr {$unit_y + 500}]
+        apply $via_stack [expr {6 * $pitch_x - 3000}] $unit_y
+    }
+
+    # The right column reaches the dummy rows on met1, which passes under the tracks
+    # with less coupling than met3 would.
+    apply $rect m1 [expr {6 * $pitch_x - 3030}] [expr {-4 * $pitch_y - 130}] [expr {6 * $pitch_x - 2970}] [expr {4 * $pitch_y - 30}]
+
+    # centre dummies of the outer active rows
+    foreach lower {3 -4} {
+        apply $rect m3 -2941 [expr {$lower * $pitch_y + $half_y}] -2841 [expr {($lower + 1) * $pitch_y - $half_y}]
+    }
+
+    # centre dummies of the middle row, under one plate to the left group
+    apply $via_stack [expr {-3 * $pitch_x - 3000}] 0
+    apply $via_stack [expr {-$pitch_x - 3000}] 0
+    apply $rect m1 [expr {-3 * $pitch_x - 3000}] -130 [expr {-$pitch_x - 3000}] -30
 
     # TOP-PLATE CHANNELS
     # Each unit drops a met4 stub to a track in the channel above or below it.
@@ -134,6 +151,7 @@ proc draw_s1_array {} {
     # every pair of neighbouring tracks, because a virtual-ground strap beside
     # an off group's strap would add to C1.
     set track_list {}
+    set track_spans {}
     set connections [dict create]
     for {set j 4} {$j > -4} {incr j -1} {
         set channel_top [expr {($j - 1) * $pitch_y + $half_y + $channel}]
@@ -202,6 +220,7 @@ proc draw_s1_array {} {
             apply $rect via4 [expr {$vertical_left + 100}] [expr {$y_low + 50}] [expr {$vertical_left + 700}] [expr {$cursor - 50}]
             dict lappend connections $net [expr {$y_low + 200}]
             lappend track_list [list [expr {$y_low - 100}] [expr {$cursor + 100}] [expr {$vertical_left + 900}]]
+            lappend track_spans [list $x_start $y_low $cursor]
             foreach i $columns {
                 set unit_x [expr {$i * $pitch_x}]
                 set unit_y [expr {$row * $pitch_y}]
@@ -215,39 +234,113 @@ proc draw_s1_array {} {
         }
     }
 
+    # BOTTOM-PLATE STRAPS
+    # The V1N and V1P straps of a row run in the lower part of the channel above it,
+    # which the tracks leave free, so that no strap lies under a plate of the other net.
+    # Rows 1 and -2 face only full channels: each run drops through the tracks below
+    # it to the straps of the next row, where the drop crosses the fewest tracks.
+    set strap_rows [dict create 3 {3} 2 {2} 0 {0 1} -1 {-1} -3 {-3 -2}]
+    set strap_list {}
+    set bus_reach [dict create v1n {} v1p {}]
+    dict for {row sources} $strap_rows {
+        set base [expr {$row * $pitch_y + $half_y}]
+        set strap_y [dict create v1n [expr {$base + 800}] v1p [expr {$base + 2800}]]
+        set strap_start [dict create v1n {} v1p {}]
+        foreach source $sources {
+            set runs {}
+            set previous vss
+            for {set i -5} {$i <= 5} {incr i} {
+                set net [dict get $plate_net $i,$source]
+                if {$net ne "vss" && $net eq $previous} {
+                    lset runs end 1 [concat [lindex $runs end 1] $i]
+                } elseif {$net ne "vss"} {
+                    lappend runs [list $net $i]
+                }
+                set previous $net
+            }
+
+            foreach run $runs {
+                lassign $run net columns
+                set y [dict get $strap_y $net]
+                if {$source == $row} {
+                    # tab up from the plate, on met3 over the lower strap
+                    set x [expr {[lindex $columns end] * $pitch_x - 2800}]
+                    apply $rect m3 [expr {$x - 50}] $base [expr {$x + 50}] [expr {$y + 50}]
+                    apply $rect via2 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+                    dict lappend strap_start $net $x
+                    continue
+                }
+
+                # drop from the plate edge through the tracks
+                set edge [expr {$source * $pitch_y - $half_y}]
+                set best {}
+                foreach i $columns {
+                    set x [expr {$i * $pitch_x - 3000}]
+                    set crossings 0
+                    foreach span $track_spans {
+                        lassign $span x1 y1 y2
+                        if {$x1 < $x && $y1 < $edge && $y2 > $base} { incr crossings }
+                    }
+                    if {$best eq {} || $crossings <= [lindex $best 1]} { set best [list $x $crossings] }
+                }
+                set x [lindex $best 0]
+                apply $rect m2 [expr {$x - 50}] $edge [expr {$x + 50}] [expr {$edge + 260}]
+                apply $rect via2 [expr {$x - 30}] [expr {$edge + 170}] [expr {$x + 30}] [expr {$edge + 230}]
+                if {$net eq "v1p"} {
+                    apply $rect m2 [expr {$x - 30}] [expr {$y - 50}] [expr {$x + 30}] $edge
+                } else {
+                    # The lower strap is reached on met1, under the upper one.
+                    apply $rect via1 [expr {$x - 30}] [expr {$edge + 20}] [expr {$x + 30}] [expr {$edge + 80}]
+                    apply $rect m1 [expr {$x - 50}] $edge [expr {$x + 50}] [expr {$edge + 100}]
+                    apply $rect m1 [expr {$x - 30}] [expr {$y - 50}] [expr {$x + 30}] $edge
+                    apply $rect m1 [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+                    apply $rect via1 [expr {$x - 30}] [expr {$y - 30}] [expr {$x + 30}] [expr {$y + 30}]
+                }
+                dict lappend strap_start $net $x
+            }
+        }
+
+        foreach net {v1n v1p} {
+            set y [dict get $strap_y $net]
+            set bus_right [expr {[dict get $bus_x $net] + $bus_width}]
+            apply $rect m2 [expr {[tcl::mathfunc::min {*}[dict get $strap_start $net]] - 100}] [expr {$y - 50}] $bus_right [expr {$y + 50}]
+            apply $rect via2 [expr {$bus_right - 250}] [expr {$y - 30}] [expr {$bus_right - 50}] [expr {$y + 30}]
+            lappend strap_list [list [expr {$y - 50}] [expr {$y + 50}] $bus_right]
+            dict lappend bus_reach $net $y
+        }
+    }
+
     # SWITCH CLUSTERS
     # Each cluster is a series switch, a tie switch and an inverter in one row;
     # the clamp gates reuse the layout with a PMOS in the tie position, and the
     # second gate takes its inverted control from the first.
+    # The second column is the height of the cluster row. Gate1 stays this low,
+    # because higher up its gate lines run under the top2n tracks and couple CLAMP into them.
     set clusters {
-        {top2p nfet_03v3_nvt 20 nfet_03v3_nvt 1 1 inp top2p v1n trim2 local}
-        {top1p nfet_03v3_nvt 10 nfet_03v3_nvt 1 1 inp top1p v1n trim1 local}
-        {top0p nfet_03v3_nvt 5 nfet_03v3_nvt 1 1 inp top0p v1n trim0 local}
-        {top0n nfet_03v3_nvt 5 nfet_03v3_nvt 1 1 inn top0n v1p trim0 local}
-        {top1n nfet_03v3_nvt 10 nfet_03v3_nvt 1 1 inn top1n v1p trim1 local}
-        {top2n nfet_03v3_nvt 20 nfet_03v3_nvt 1 1 inn top2n v1p trim2 local}
-        {gate1 nfet_03v3_nvt 18 pfet_01v8 20 2 inp v1n inp clamp clampb}
-        {gate2 nfet_03v3_nvt 18 pfet_01v8 20 0 inn v1p inn clamp clampb}
+        {top2p 13680 nfet_03v3_nvt 20 nfet_03v3_nvt 1 1 inp top2p v1n trim2 local}
+        {top1p 6180 nfet_03v3_nvt 10 nfet_03v3_nvt 1 1 inp top1p v1n trim1 local}
+        {top0p 2230 nfet_03v3_nvt 5 nfet_03v3_nvt 1 1 inp top0p v1n trim0 local}
+        {top0n -1720 nfet_03v3_nvt 5 nfet_03v3_nvt 1 1 inn top0n v1p trim0 local}
+        {top1n -6170 nfet_03v3_nvt 10 nfet_03v3_nvt 1 1 inn top1n v1p trim1 local}
+        {top2n -11620 nfet_03v3_nvt 20 nfet_03v3_nvt 1 1 inn top2n v1p trim2 local}
+        {gate1 -21820 nfet_03v3_nvt 18 pfet_01v8 20 2 inp v1n inp clamp clampb}
+        {gate2 -27970 nfet_03v3_nvt 18 pfet_01v8 20 0 inn v1p inn clamp clampb}
     }
     array set half_width {nfet_03v3_nvt 223 pfet_01v8 158 nfet_01v8 158}
     array set half_extra {nfet_03v3_nvt 193 pfet_01v8 166 nfet_01v8 157}
     array set strip_inner {nfet_03v3_nvt 66 pfet_01v8 21 nfet_01v8 21}
 
-    set cursor [expr {2 * $pitch_y - 2500}]
     set gate_reach [dict create]
     set vdd_top 0
     set vss_top 0
     foreach cluster $clusters {
-        lassign $cluster name s_type s_width t_type t_width inverter_width vg_net mid_net out_net gate_net gate_b_net
+        lassign $cluster name yc s_type s_width t_type t_width inverter_width vg_net mid_net out_net gate_net gate_b_net
         set series_half [expr {$s_width * 100}]
         set tie_half [expr {$t_width * 100}]
         set half_max [expr {max($series_half, $tie_half)}]
-        set top [expr {$half_max + 900}]
-        set bottom [expr {max(1950, $series_half + 300, $tie_half + ($t_type eq "pfet_01v8" ? 650 : 300))}]
 
-        # Slide the cluster down until its via stacks miss the tracks and its
-        # bottom-plate lines miss the straps.
-        set yc [expr {$cursor - $top}]
+        # A cluster slides down from its row if its via stacks would hit a track
+        # or its bottom-plate lines a strap.
         set lines [list 0 $vg_net -1700 $mid_net -1200 $out_net]
         while 1 {
             set clear 1
@@ -270,7 +363,6 @@ proc draw_s1_array {} {
             if {$clear} break
             set yc [expr {$yc - 100}]
         }
-        set cursor [expr {$yc - $bottom - 600}]
 
         # devices
         apply $area [expr {$series_x - $half_width($s_type)}] [expr {$yc - $series_half - $half_extra($s_type)}] [expr {$series_x - $half_width($s_type)}] [expr {$yc - $series_half - $half_extra($s_type)}]
@@ -309,8 +401,9 @@ proc draw_s1_array {} {
             apply $rect via1 [lindex $via_span 0] [expr {$y - 125}] [lindex $via_span 1] [expr {$y + 125}]
             if {[dict exists $bus_x $net]} {
                 set bus_left [dict get $bus_x $net]
-                apply $rect m2 [expr {$bus_left + 100}] [expr {$y - 125}] $x_end [expr {$y + 125}]
-                apply $rect via2 [expr {$bus_left + 200}] [expr {$y - 100}] [expr {$bus_left + 800}] [expr {$y + 100}]
+                apply $rect m2 $bus_left [expr {$y - 125}] $x_end [expr {$y + 125}]
+                apply $rect via2 [expr {$bus_left + 50}] [expr {$y - 100}] [expr {$bus_left + 250}] [expr {$y + 100}]
+                dict lappend bus_reach $net $y
             } else {
                 set vertical_left [dict get $vertical_x $net]
                 set x_start [expr {min([lindex $via_span 0] - 50, $vertical_left - 1400)}]
@@ -426,12 +519,23 @@ proc draw_s1_array {} {
         apply $rect via4 [expr {$vertical_left + 100}] [expr {$y + 200}] [expr {$vertical_left + 700}] [expr {$y + 800}]
         dict lappend connections $net [expr {$y + 500}]
     }
-    set y [dict get $port_y v1n]
+
+    # The output lines are narrow up to the port pads, since all their area loads the first op amp.
+    foreach net {v1n v1p} layer {m4 m3} {
+        set y [dict get $port_y $net]
+        apply $rect $layer [dict get $bus_x $net] [expr {$y + 400}] $right_edge [expr {$y + 600}]
+        apply $rect $layer [expr {$right_edge - 1000}] $y $right_edge [expr {$y + 1000}]
+    }
     set bus_left [dict get $bus_x v1n]
-    apply $rect m4 $bus_left $y $right_edge [expr {$y + 1000}]
-    apply $rect via3 [expr {$bus_left + 200}] [expr {$y + 200}] [expr {$bus_left + 800}] [expr {$y + 800}]
-    set y [dict get $port_y v1p]
-    apply $rect m3 [dict get $bus_x v1p] $y $right_edge [expr {$y + 1000}]
+    set y [dict get $port_y v1n]
+    apply $rect via3 [expr {$bus_left + 50}] [expr {$y + 420}] [expr {$bus_left + 250}] [expr {$y + 580}]
+
+    # bottom-plate buses, only as long as their connections need
+    foreach net {v1n v1p} {
+        set reach [concat [dict get $bus_reach $net] [dict get $port_y $net] [expr {[dict get $port_y $net] + 1000}]]
+        set bus_left [dict get $bus_x $net]
+        apply $rect m3 $bus_left [expr {[tcl::mathfunc::min {*}$reach] - 300}] [expr {$bus_left + $bus_width}] [expr {[tcl::mathfunc::max {*}$reach] + 300}]
+    }
 
     # TOP-PLATE VERTICALS
     set shield_top 0

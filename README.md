@@ -43,18 +43,19 @@ The model, the sequencer's self-checking bench and reset test, its OpenROAD flow
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim, Verilator, Yosys, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
 
-- `make` builds the sequencer for d_cosim and its gate-level netlist, runs every bench at the typical corner and writes the results table to build/results.md.
-- `make check` runs what CI runs: the build, the tests, the pending list and `signoff run signoff/siklo.toml`.
+- `make` builds the sequencer for d_cosim and its gate-level netlist, draws stage1 into build/layout/stage1.gds, runs every bench at the typical corner and writes the results table to build/results.md.
+- `make check` runs what CI runs: the build, the tests, the pending list, `signoff run signoff/siklo.toml` and `signoff run signoff/stage1.toml`.
+- `make crossings` and `make montecarlo` run the records that CI does not, and write doc/crossings.md and doc/montecarlo.md with their commands. `make plot` draws doc/stage1_layout.png from the GDS with layout/plot.py.
 
 ## Pins
 
 | Pin | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V, shared by the analog core and the sequencer |
-| INP, INN | analog in | DAC current inputs. The DAC sinks 0 to 100 uA from each pin, complementary, with 50 uA of common mode |
-| OUTP, OUTN | analog out | V(OUTP) - V(OUTN) = RFB x (I(INP) - I(INN)), where I is the current sunk from the pin, so more current out of INP moves OUTP up. Common mode 0.55 VDD |
+| INP, INN | analog in | DAC current inputs. The DAC sinks 0 to 100 uA from each pin, complementary, with 50 uA of common mode. It may keep sinking its common mode while EN is low: the pins then sit a few mV below VSS and the current comes from VSS, not VDD (power_down_dac_on row) |
+| OUTP, OUTN | analog out | V(OUTP) - V(OUTN) = RFB x (I(INP) - I(INN)), where I is the current sunk from the pin, so more current out of INP moves OUTP up. Common mode 0.55 VDD. The amplitude follows the absolute value of RFB, a res_high_po resistor, so a DAC whose full-scale current is set by a res_high_po resistor of the same kind holds it |
 | IREF | analog in | 10 uA sourced into the pin. It must be within 1 % of its final value at least 1 us before EN rises |
 | TRIM[2:0] | digital in | capacitor trim, static during a burst. Code c gives 19 + 2c units of 1.27 pF, and code 3 is nominal |
 | EN | digital in | burst enable from a flop of the SoC, glitch-free and asynchronous to CLK |
@@ -69,7 +70,8 @@ The project needs ngspice 45 with d_cosim, Verilator, Yosys, the sky130A PDK und
 | circuits/ | hand-written SPICE, one block a file: bias, ota1, ota2, cmfb, clamp, capbank, stage1, stage2, siklo_core |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | flow/ | the Yosys script and the converter that writes the gate-level sequencer over the kit's cell netlists |
-| benches/ | ngspice decks, the trim search and the bench fixtures |
+| layout/ | the Magic Tcl script that draws stage1 from the kit's device generators, and the PNG plotter |
+| benches/ | ngspice decks, the trim search, the bench fixtures and the records outside CI |
 | measure/ | THD, -3 dB frequency and settling measurements, with tests in tests/ |
-| signoff/ | the configuration, the copy of the locked limits and the pending list |
-| doc/ | design review, design failures and the values of the last sign-off run |
+| signoff/ | the configurations of the macro (siklo) and of the drawn stage1, the copies of the locked limits and the pending list |
+| doc/ | design review, design failures, the crossing and Monte Carlo records, the layout picture and the values of the last sign-off run |

@@ -43,3 +43,31 @@ OA1 drives only RFF, the C1 bank's bottom plates and its CMFB sense, so we tried
 ## Transimpedance lost across a reset in the tone bench
 
 The tone bench measures the DC transimpedance in two operating points with a parameter change and a `reset` between them. Vectors made with `let` belong to the plot of the first run, so the second could not see them and the drive came out empty. The bench now carries the first output voltage across in a control-language variable.
+
+## Flicker noise of the folding sinks
+
+The review of the first circuit (finding 14 in doc/design_review.rst) ran a per-device .noise breakdown at tt and code 3. It put 13.5 to 14 uV of the 37.3 uV total on each folding sink (XM9 and XM10, w = 16, l = 1, in both op amps), with 58% of the noise power from 1/f, and it found 47.3 uV at ss, 85 C and 1.62 V, above the 45 uV stretch row. At a fixed current the sink's flicker current falls as 1/L^2, so the sinks went to w = 32, l = 2 with the same 4 um fingers, and their reference diode XMND to w = 8, l = 2. The worst code at tt now gives 32.7 uV (`signoff sim signoff/siklo.toml noise --corner tt`, schematic) and the worst crossing 39.2 uV at ss, 85 C and 1.62 V (doc/crossings.md, schematic).
+
+## MIM contact counted as plate capacitance
+
+The first extraction of the drawn stage1 moved f3db by -4.2% at 27 C and 1.8 V (trim bench, codes 0 and 7, extracted against schematic). Magic's rules count the met4 over a unit's met3 bottom plate as a capacitance between the plates, 55.5 fF for one unit with the generator's full contact (a lone unit extracted in Magic), on top of the device. The active units now take a contact strip of a fifth of the plate (ccov 20), which gives 13.8 fF a unit. The dummies keep the full contact, which ties their top plates to the VSS patch.
+
+The shift is now -1.07% at code 0 and -1.06% at code 7 at tt (`signoff sim signoff/siklo.toml trim --corner tt`, extracted). About half of it is the strips' own 13.8 fF a unit across C1, 1.1% of C1 at both codes. The rest, from the op amp's wiring and the V1 and virtual-ground loads, was not broken down. The trim pick is made on the extracted netlist, so the shift is trimmed out at 27 C and 1.8 V.
+
+## OA1's loop margin with the drawn V1 load
+
+The first drawn array loaded V1P and V1N with about 1.57 pF each to VSS and 0.94 pF to each other, against the 0.4 pF estimate of the schematic. Its bottom-plate straps ran in met2 under every row, so each strap passed under the other bank's plates. OA1's differential loop fell to 56.8 deg at the fast corner (stage1loop bench, extracted), below its 60 deg. A schematic deck with those capacitors added gave 64.3 deg, so the rest came from the op amp's own wiring.
+
+We made two changes. The zero resistors went from res_high_po w = 1.41, l = 1.5 (about 620 Ohm) to w = 0.69, l = 1.9 (about 1.4 kOhm), which puts the compensation zero near 90 MHz. The narrower resistor is only 0.4 um longer, so it fits where the old one was. That alone gave 73.3 deg at fast. The straps then moved into the channels above their rows, 0.5 um wide, with neighbouring plates of one net bridged in met3, which cut V1N-V1P to 32 fF and V1-VSS to 657 fF a side (the array cell extracted alone). The drawn stage1 now gives 84.1 deg at fast, 93.3 at tt and 94.7 at slow (stage1loop, extracted).
+
+## V1 trunk shorted to the virtual ground
+
+The first assembly of stage1 placed OA1 so that its input row sat level with the array's V1P bus. The INP and INN trunks ran down through that bus, and LVS reported INP, INN and V1P as one net. OA1 moved up by 40 um, so its inputs are above every V1 wire.
+
+## Inner nets of the extracted stage1
+
+The headroom bench probed the tails as v(xcore.xs1.xoa.tail). The extraction is flat, so the net is xoa_tail inside stage1, and ngspice refused the vector. The bench now probes stage1's tails by their flat names and stage2's, still a schematic, by the hierarchical ones.
+
+## Clamp fault after the drawing
+
+The planted fault clamp_standard_nmos changes circuits/clamp.spice. With stage1 drawn, its clamp comes from the layout, and the patch reaches only stage2's clamp. That clamp still empties C2 in the BIAS state (8.7 mV left at the slow corner against 0.6 mV without the fault, `signoff sim` of clampres on a patched copy), so the clamp_residue row no longer catches it. It stays in signoff/siklo.toml as a listed miss, and the same patch is planted in signoff/stage1.toml, where LVS finds the drawn clamp unlike its schematic. The clampres bench now also starts the virtual grounds at mid-supply, as they are at the end of a burst.
