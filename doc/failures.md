@@ -52,7 +52,7 @@ The review of the first circuit (finding 14 in doc/design_review.rst) ran a per-
 
 The first extraction of the drawn stage1 moved f3db by -4.2% at 27 C and 1.8 V (trim bench, codes 0 and 7, extracted against schematic). Magic's rules count the met4 over a unit's met3 bottom plate as a capacitance between the plates, 55.5 fF for one unit with the generator's full contact (a lone unit extracted in Magic), on top of the device. The active units now take a contact strip of a fifth of the plate (ccov 20), which gives 13.8 fF a unit. The dummies keep the full contact, which ties their top plates to the VSS patch.
 
-The shift is now -1.07% at code 0 and -1.06% at code 7 at tt (`signoff sim signoff/siklo.toml trim --corner tt`, extracted). About half of it is the strips' own 13.8 fF a unit across C1, 1.1% of C1 at both codes. The rest, from the op amp's wiring and the V1 and virtual-ground loads, was not broken down. The trim pick is made on the extracted netlist, so the shift is trimmed out at 27 C and 1.8 V.
+The shift is now -1.07% and -1.06% at codes 0 and 7 at tt, -1.00% and -0.98% at slow and -1.24% and -1.18% at fast (trim bench in `signoff run signoff/siklo.toml`, extracted stage1 against its schematic). About half of it is the strips' own 13.8 fF a unit across C1, 1.1% of C1 at both codes. The rest, from the op amp's wiring and the V1 and virtual-ground loads, was not broken down. The trim pick is made on the extracted netlist, so the shift is trimmed out at 27 C and 1.8 V.
 
 ## OA1's loop margin with the drawn V1 load
 
