@@ -8,6 +8,8 @@ from pathlib import Path
 CONFIG = Path("signoff/siklo.toml")
 LIMITS = Path("signoff/siklo.limits.toml")
 CROSSED = Path("build/crossings/siklo_crossings.toml")
+NETLIST = ("The netlist is the sign-off configuration's: the drawn stage1 as its extraction, stage2 and bias as "
+           "schematics, which is why signoff labels the figures schematic.")
 
 # CROSSINGS
 # Transistors against supply and temperature with their own passives, then passives against transistors.
@@ -88,12 +90,13 @@ def main():
         intro = (f"Each bench of the sign-off configuration was run once at the crossings {corners}, by "
                  f"`make crossings` (python3 benches/record.py crossings), which writes {CROSSED} from "
                  "signoff/siklo.toml and the limits with these corners in place of the locked ones. "
-                 "Rows restricted to the typical corner are left out. A miss is printed as it came.")
+                 "Rows restricted to the typical corner are left out. A miss is printed as it came. "
+                 + NETLIST)
         record("Corner crossings", intro, runs, Path("doc/crossings.md"))
     else:
         runs = [simulate(CONFIG, "siklo", arguments) for arguments, _ in MONTE_CARLO]
         intro = ("Mismatch runs with fixed seeds, by `make montecarlo` (python3 benches/record.py montecarlo): "
-                 + "; ".join(about for _, about in MONTE_CARLO) + ".")
+                 + "; ".join(about for _, about in MONTE_CARLO) + ". " + NETLIST)
         record("Monte Carlo", intro, runs, Path("doc/montecarlo.md"))
     return 0
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it, as recorded in the SIKLO design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are schematic figures from the sign-off run whose values are in doc/values.csv, unless another run is named.
+The plan was reviewed before any design work by readers who had no part in it, as recorded in the SIKLO design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are from the sign-off run whose values are in doc/values.csv, with the drawn stage1 extracted and stage2 and bias as schematics, unless another run is named.
 
 Findings
 --------
@@ -76,3 +76,67 @@ Findings
      - Serious
      - The pin table asks for IREF within its final value at least 1 us before EN rises. The wakeup and burst benches start the reference from zero exactly 1 us before EN.
      - wakeup and burst benches
+
+Review of the first circuit
+---------------------------
+
+The built first circuit was reviewed once every transistor row held on the schematic at the three corners. Figures in the failing-case column are the review's own runs. Figures in the last two columns are from `signoff run signoff/siklo.toml` on this tree, with stage1 extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The trim range is used from end to end, and the extraction could eat the margin
+     - Code 0 is picked at high resistors and capacitors and code 7 at low ones. The worst trimmed figure was 0.919 MHz at the slow corner and 85 C, 2 % inside the limit.
+     - Minor
+     - The trim bench prints the shift of f3db between the extracted and the schematic stage1 at codes 0 and 7. The first extraction read -4.2 %, from Magic counting the MIM contact over the bottom plate, and the active units now take a contact strip (doc/failures.md). The shift is -1.0 to -1.2 %, and the slow corner now picks code 0.
+     - f3db row on the extracted stage1 at every corner (0.968 to 1.069 MHz), f3db_shift_code0_pct and f3db_shift_code7_pct printed by the trim bench
+   * - 12
+     - The output amplitude follows RFB's absolute value
+     - 0.83 to 1.18 Vppd over the crossings.
+     - Minor
+     - The pin table says that a DAC whose full-scale current is set by a res_high_po resistor of the same kind holds the amplitude. No new row.
+     - function row (0.884 to 1.101 Vppd), and 0.826 to 1.177 Vppd over the crossings in doc/crossings.md
+   * - 13
+     - A DAC left on while EN is low was said to raise the supply current
+     - With the DAC sinking its 50 uA common mode while EN is low, the review read 3.1 uA at tt and slow and 4.4 uA at fast.
+     - Minor
+     - The idle bench did not reproduce the rise. With both pins sinking 50 uA through ideal sinks, the pins sit 8 mV below VSS at fast and the current comes from VSS, so the VDD current is unchanged (idle bench, `signoff sim signoff/siklo.toml idle --corner fast`). The case is kept as the project's power_down_dac_on row (at most 2 uA), and the pin table allows the DAC to stay on.
+     - power_down_dac_on row (0.62 uA at fast, as power_down)
+   * - 14
+     - Flicker noise of the folding sinks dominated the output noise
+     - XM9 and XM10 (w = 16, l = 1) gave 13.5 to 14 uV each of 37.3 uV at tt and code 3, and the total reached 47.3 uV at ss, 85 C and 1.62 V, over the stretch row.
+     - Minor
+     - Sinks at w = 32, l = 2 in both op amps, with their reference diode at l = 2, before stage1 was drawn.
+     - noise row (33.8 uV worst, fast), 39.3 uV at ss, 85 C and 1.62 V in doc/crossings.md
+   * - 15
+     - A split resistor reads high, and LVS cannot see it (plan review finding 9)
+     - RFB in two pieces reads +2.8 % at slow and 85 C and takes f3db below 0.9 MHz at code 0.
+     - Serious
+     - RFB, RFF, R1 and the CMFB sense resistors are written in the schematics as the segments that are drawn, each resized for its own head.
+     - f3db row on the extracted stage1, and the resistor lengths of the extraction (l = 20.66 and 25.41, as in the schematic)
+   * - 16
+     - The generators take w per finger (plan review finding 13)
+     - Passing the total w with nf draws a device nf times too wide.
+     - Minor
+     - The script passes w / nf.
+     - stage1 LVS in `signoff run signoff/stage1.toml`
+   * - 17
+     - The stage1 row must not stand on ideal stand-ins (plan review finding 14)
+     - Without the second stage, bias and DAC port, OA1's input sits 0.25 V high.
+     - Minor
+     - The stage1loop bench has the extracted stage1 beside the schematic stage2, bias and DAC port, broken at OA1P and OA1N.
+     - stage1_stability row in signoff/stage1.toml
+   * - 18
+     - Under a layout fault only top-cell labels can be probed (plan review finding 15)
+     - The headroom bench probes inner tails.
+     - Minor
+     - The layout fault trim_switch_width (the P bank's eight-unit switch drawn 10 um wide instead of 20 um) is aimed at LVS.
+     - faults check of `signoff run signoff/stage1.toml`

@@ -20,26 +20,40 @@ Between bursts the macro is powered down. On EN the sequencer turns the bias on 
 
 ## Results
 
-Every figure below is from the schematic (transistor-level netlists with estimated junction and wire loads, no layout), made by `signoff run signoff/siklo.toml` on this tree, whose verdict was SIGNOFF OPEN with every transistor row met. The per-corner values of that run are in doc/values.csv. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
+Every figure below comes from `signoff run signoff/siklo.toml` on this tree, with the drawn stage1 as its extraction (capacitance only) and stage2, bias and the sequencer's cells as schematics with estimated wire loads. Its verdict was SIGNOFF OPEN, with every transistor row met. signoff's table and doc/values.csv label these figures "schematic", because part of the netlist is. The stage1 loop row comes from `signoff run signoff/stage1.toml`, whose verdict was SIGNOFF PASS, and its values are in doc/values_stage1.csv. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Burst amplitude after READY, 200 kHz full scale (Vppd) | 0.95 to 1.05 at tt, 0.80 to 1.20 elsewhere | 1.000 | 1.101 | 0.884 |
-| -3 dB frequency, trimmed at 27 C and 1.8 V, over -40 and 85 C, 1.62 and 1.98 V (MHz) | 0.9 to 1.1 | 0.981 to 1.041 | 0.919 to 0.975 | 0.980 to 1.041 |
-| THD, 100 kHz at 1.00 Vppd (dBc) | at most -60 (stretch -66) | -93.5 | -95.1 | -90.8 |
-| Output noise 10 kHz to 1 MHz, worst trim code (uVrms) | at most 60 (stretch 45) | 39.6 | 37.8 | 39.8 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 15 | -10.6 to 9.6 | | |
-| Wake-up from release to 1 %, half-scale DC (us) | at most 5 | 1.06 | 1.30 | 0.83 |
-| Power-down current, CLK running (uA) | at most 2 | 0.005 | 0.002 | 0.62 |
+| Burst amplitude after READY, 200 kHz full scale (Vppd) | 0.95 to 1.05 at tt, 0.80 to 1.20 elsewhere | 0.999 | 1.101 | 0.884 |
+| -3 dB frequency, trimmed at 27 C and 1.8 V, over -40 and 85 C, 1.62 and 1.98 V (MHz) | 0.9 to 1.1 | 0.970 to 1.028 | 1.009 to 1.069 | 0.968 to 1.026 |
+| Shift of f3db, extracted stage1 against its schematic, codes 0 / 7 (%) | printed | -1.07 / -1.06 | -1.00 / -0.98 | -1.24 / -1.18 |
+| THD, 100 kHz at 1.00 Vppd (dBc) | at most -60 (stretch -66) | -93.3 | -95.0 | -90.6 |
+| Output noise 10 kHz to 1 MHz, worst trim code (uVrms) | at most 60 (stretch 45) | 32.8 | 29.9 | 33.8 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 15 | -8.0 to 9.0 | | |
+| Wake-up from release to 1 %, half-scale DC (us) | at most 5 | 1.07 | 1.31 | 0.84 |
+| Power-down current, CLK running (uA) | at most 2 | 0.006 | 0.002 | 0.62 |
+| Power-down current, DAC left sinking 50 uA a pin (uA) | at most 2 (own row) | 0.006 | 0.002 | 0.62 |
 | Active power, full-scale tone (mW) | at most 5 | 3.38 | | |
-| Phase margin OA1 / OA2 differential loops (deg) | at least 60 | 82 / 85 | 90 / 92 | 76 / 80 |
-| Phase margin OA1 / OA2 common-mode loops (deg) | at least 45 | 66 / 65 | 79 / 78 | 55 / 55 |
-| Supply current at release after a supply ramp (% of settled) | at least 95 | 100.1 | 100.1 | 100.1 |
-| Output CM error at release after a supply ramp (mV) | at most 50 | 7.8 | 31.3 | 34.1 |
+| Phase margin OA1 / OA2 differential loops (deg) | at least 60 | 93 / 85 | 95 / 92 | 84 / 80 |
+| Phase margin OA1 / OA2 common-mode loops (deg) | at least 45 | 70 / 65 | 86 / 78 | 57 / 54 |
+| Phase margin of OA1 in the drawn stage1 (deg) | at least 60 | 93 | 95 | 84 |
+| Supply current at release after a supply ramp (% of settled) | at least 95 | 100.2 | 100.2 | 100.2 |
+| Output CM error at release after a supply ramp (mV) | at most 50 | 7.7 | 33.9 | 32.7 |
 | Smallest tail voltage of any pair (V) | at least 0.2 (own row) | 0.66 | 0.50 | 0.82 |
-| Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 24 | 16 |
+| Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 25 | 16 |
 
-The model, the sequencer's self-checking bench and reset test, its OpenROAD flow and the stage1 layout are not built yet. Their rows stand in signoff/pending, which CI prints.
+The corner crossings (doc/crossings.md) and the Monte Carlo record (doc/montecarlo.md) are runs outside CI, each with its command and on the same netlists. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. The model, the sequencer's self-checking bench and reset test and its OpenROAD flow are not built yet. Their rows stand in signoff/pending, which CI prints, with the planted clamp fault that the drawn clamp no longer lets the clamp_residue row see.
+
+## Stage1 layout
+
+Stage1 (OA1, its CMFB, the C1 array with its trim switches and clamp, and the RFB pair) is drawn by layout/stage1.tcl in batch Magic from the kit's device generators, and `make layout` writes build/layout/stage1.gds. It is 4.86e5 um^2, clean in the kit's KLayout deck and in Magic's full rules, and matched by netgen (`signoff run signoff/stage1.toml`).
+
+![stage1 layout](doc/stage1_layout.png)
+
+- The two C1 banks are one array of 13 x 9 unit MIMs: 66 active units in a 7 x 11 core with 11 inner dummies and a ring of dummies. Every group of each bank (19 fixed, 2, 4 and 8 switched) has its centroid on the centre unit. The map is written in the script.
+- Top plates run on met4 in the channels between rows, with a VSS shield between every pair of tracks. Bottom plates reach their met2 straps in the same channels, so no strap passes under a plate of the other bank.
+- OA1's native pair is common-centroid (ABBA per finger, dummies at both ends) in one thick-oxide ring. Its sources, sinks and output devices alternate per drain stripe, and its cascodes are ABBA in two-finger pieces.
+- The CMFB's sense segments are interdigitated PNNPPNNP between dummies, and the RFB pair is one row, dummy P1 N1 N2 P2 dummy.
 
 ## Set-up
 

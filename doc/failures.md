@@ -46,7 +46,7 @@ The tone bench measures the DC transimpedance in two operating points with a par
 
 ## Flicker noise of the folding sinks
 
-The review of the first circuit (finding 14 in doc/design_review.rst) ran a per-device .noise breakdown at tt and code 3. It put 13.5 to 14 uV of the 37.3 uV total on each folding sink (XM9 and XM10, w = 16, l = 1, in both op amps), with 58% of the noise power from 1/f, and it found 47.3 uV at ss, 85 C and 1.62 V, above the 45 uV stretch row. At a fixed current the sink's flicker current falls as 1/L^2, so the sinks went to w = 32, l = 2 with the same 4 um fingers, and their reference diode XMND to w = 8, l = 2. The worst code at tt now gives 32.7 uV (`signoff sim signoff/siklo.toml noise --corner tt`, schematic) and the worst crossing 39.2 uV at ss, 85 C and 1.62 V (doc/crossings.md, schematic).
+The review of the first circuit (finding 14 in doc/design_review.rst) ran a per-device .noise breakdown at tt and code 3. It put 13.5 to 14 uV of the 37.3 uV total on each folding sink (XM9 and XM10, w = 16, l = 1, in both op amps), with 58% of the noise power from 1/f, and it found 47.3 uV at ss, 85 C and 1.62 V, above the 45 uV stretch row. At a fixed current the sink's flicker current falls as 1/L^2, so the sinks went to w = 32, l = 2 with the same 4 um fingers, and their reference diode XMND to w = 8, l = 2. The worst code at tt now gives 32.7 uV (`signoff sim signoff/siklo.toml noise --corner tt`, schematic) and the worst crossing 39.3 uV at ss, 85 C and 1.62 V (doc/crossings.md, with stage1 extracted).
 
 ## MIM contact counted as plate capacitance
 
