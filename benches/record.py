@@ -42,7 +42,7 @@ def blocks(text):
 def crossing_config():
     """The sign-off configuration with the crossing corners in place of the locked ones."""
     _, limit_blocks = blocks(LIMITS.read_text())
-    config_top, config_blocks = blocks(CONFIG.read_text())
+    _, config_blocks = blocks(CONFIG.read_text())
     benches = set(re.findall(r'(?m)^name = "(\w+)"', "".join(b for b in config_blocks if b.startswith("[[bench]]"))))
     lines = ['name = "siklo_crossings"', 'kind = "models"', 'kit = "sky130"', ""]
     for block in limit_blocks:

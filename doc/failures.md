@@ -50,13 +50,13 @@ The review of the first circuit (finding 14 in doc/design_review.rst) ran a per-
 
 ## MIM contact counted as plate capacitance
 
-The first extraction of the drawn stage1 moved f3db by -4.2% at 27 C and 1.8 V (trim bench, codes 0 and 7, extracted against schematic). Magic's rules count the met4 over a unit's met3 bottom plate as a capacitance between the plates, 55.5 fF for one unit with the generator's full contact (a lone unit extracted in Magic), on top of the device. The active units now take a contact strip of a fifth of the plate (ccov 20), which gives 13.8 fF a unit. The dummies keep the full contact, which ties their top plates to the VSS patch.
+The first extraction of the drawn stage1 moved f3db by -4.2% at 27 C and 1.8 V (trim bench, codes 0 and 7, extracted against schematic). Magic's rules count the met4 over a unit's met3 bottom plate as a capacitance between the plates, 55.5 fF for one unit with the generator's full contact (a lone unit extracted in Magic), on top of the device. The active units now take a contact strip of a fifth of the plate (ccov 20), which gives 13.8 fF a unit in the same lone-unit extraction. The dummies keep the full contact, which ties their top plates to the VSS patch.
 
 The shift is now -1.07% and -1.06% at codes 0 and 7 at tt, -1.00% and -0.98% at slow and -1.24% and -1.18% at fast (trim bench in `signoff run signoff/siklo.toml`, extracted stage1 against its schematic). About half of it is the strips' own 13.8 fF a unit across C1, 1.1% of C1 at both codes. The rest, from the op amp's wiring and the V1 and virtual-ground loads, was not broken down. The trim pick is made on the extracted netlist, so the shift is trimmed out at 27 C and 1.8 V.
 
 ## OA1's loop margin with the drawn V1 load
 
-The first drawn array loaded V1P and V1N with about 1.57 pF each to VSS and 0.94 pF to each other, against the 0.4 pF estimate of the schematic. Its bottom-plate straps ran in met2 under every row, so each strap passed under the other bank's plates. OA1's differential loop fell to 56.8 deg at the fast corner (stage1loop bench, extracted), below its 60 deg. A schematic deck with those capacitors added gave 64.3 deg, so the rest came from the op amp's own wiring.
+The first drawn array loaded V1P and V1N with about 1.57 pF each to VSS and 0.94 pF to each other, against the 0.4 pF estimate of the schematic (`signoff extract signoff/stage1.toml stage1`, capacitance only). Its bottom-plate straps ran in met2 under every row, so each strap passed under the other bank's plates. OA1's differential loop fell to 56.8 deg at the fast corner (stage1loop bench, extracted), below its 60 deg. The stage1loop bench on a scratch copy of the schematic with those capacitors added gave 64.3 deg, so the rest came from the op amp's own wiring.
 
 We made two changes. The zero resistors went from res_high_po w = 1.41, l = 1.5 (about 620 Ohm) to w = 0.69, l = 1.9 (about 1.4 kOhm), which puts the compensation zero near 90 MHz. The narrower resistor is only 0.4 um longer, so it fits where the old one was. That alone gave 73.3 deg at fast. The straps then moved into the channels above their rows, 0.5 um wide, with neighbouring plates of one net bridged in met3, which cut V1N-V1P to 32 fF and V1-VSS to 657 fF a side (the array cell extracted alone). The drawn stage1 now gives 84.1 deg at fast, 93.3 at tt and 94.7 at slow (stage1loop, extracted).
 
@@ -71,3 +71,15 @@ The headroom bench probed the tails as v(xcore.xs1.xoa.tail). The extraction is 
 ## Clamp fault after the drawing
 
 The planted fault clamp_standard_nmos changes circuits/clamp.spice. With stage1 drawn, its clamp comes from the layout, and the patch reaches only stage2's clamp. That clamp still empties C2 in the BIAS state (8.7 mV left at the slow corner against 0.6 mV without the fault, `signoff sim` of clampres on a patched copy), so the clamp_residue row no longer catches it. It stays in signoff/siklo.toml as a listed miss, and the same patch is planted in signoff/stage1.toml, where LVS finds the drawn clamp unlike its schematic. The clampres bench now also starts the virtual grounds at mid-supply, as they are at the end of a burst.
+
+## Native devices sharing a tie ring
+
+The CMFB's native pair was first drawn as generated devices whose guard rings abut, so neighbours share a ring. Magic's full rules then failed hvntm.2, because the shared ring split the HVNTM layer into pieces 0.66 um apart against 0.7 um. The native devices are now generated without rings, and one ring is painted round the whole row, so HVNTM stays in one piece. OA1's native pair is drawn the same way.
+
+## Resistor marker lost before the GDS
+
+A trial script ran `drc style drc(full)` in the Magic session before `gds write`. The resistor marker layer (86/20) was then missing from the res_high_po cells, which extracted as res_generic_po and failed LVS. layout/stage1.tcl runs no DRC, and signoff checks the written GDS.
+
+## Miller capacitors over the generator's size limit
+
+The kit's MIM generator clamps w and l at 30 um, while OA1's Miller capacitors are 31.5 um square. The script passes wmax and lmax of 31.5 with the size, and both DRC decks accept the result.
