@@ -5,11 +5,11 @@ LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
-BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres
+BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model seqtest seqflow
 CONFIG := signoff/siklo.toml
 STAGE1 := signoff/stage1.toml
 
-.PHONY: all build seq gl layout plot results test check crossings montecarlo clean
+.PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed clean
 
 all: results
 
@@ -53,6 +53,22 @@ $(LAYOUT)/stage1.gds: layout/stage1.tcl
 plot: $(LAYOUT)/stage1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/stage1_layout.png
 
+# DATASHEET CURVES
+# CI's venv has no matplotlib, so the curves get a venv of their own; the benches' posts run from
+# it too, since they need numpy and scipy.
+PLOT_VENV := build/plotvenv
+PLOT_BENCHES := trim tone wakeup noise
+
+curves: build $(PLOT_VENV)/bin/python3
+	@for bench in $(PLOT_BENCHES); do \
+		PATH="$(CURDIR)/$(PLOT_VENV)/bin:$$PATH" signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
+	done
+	$(PLOT_VENV)/bin/python3 benches/plots.py --corner tt --out doc
+
+$(PLOT_VENV)/bin/python3:
+	python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/pip install -q --disable-pip-version-check numpy scipy matplotlib
+
 # TYPICAL-CORNER RESULTS
 # One bench at a time at tt; each leaves its table in its own run folder.
 results: build
@@ -82,6 +98,9 @@ crossings: build
 
 montecarlo: build
 	python3 benches/record.py montecarlo
+
+model-speed: build
+	python3 benches/record.py speed
 
 clean:
 	rm -rf build

@@ -46,5 +46,16 @@ if worst > floor_uv
 else
   echo "error: total noise below the RFB floor, the resistors are silent"
 end
+
+* DENSITY AT THE WORST CODE
+* The spectrum is the plot before the integrated noise that .noise leaves current.
+alterparam code = $&worst_code
+reset
+noise v(outp,outn) IDACP dec 20 10k 10meg
+setplot previous
+let density_nv = onoise_spectrum*1e9
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt density_nv
 .endc
 .end

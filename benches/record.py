@@ -1,8 +1,10 @@
-"""Runs outside CI: the corner crossings and the Monte Carlo record, each written to doc/."""
+"""Runs outside CI: the corner crossings, the Monte Carlo and the model speed records, written to doc/."""
 import argparse
+import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 CONFIG = Path("signoff/siklo.toml")
@@ -79,11 +81,85 @@ def record(title, intro, runs, out):
     print(f"record: {out}")
 
 
+# MODEL SPEED
+SPEED = Path("build/speed")
+BURST_US = 100
+
+
+def timed(command, folder, log):
+    start = time.monotonic()
+    with open(folder / log, "w") as out:
+        result = subprocess.run(command, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - start
+    if result.returncode != 0:
+        raise SystemExit(f"record: {' '.join(command)} failed, see {folder / log}")
+    return seconds, (folder / log).read_text()
+
+
+def figure(text, name):
+    found = re.findall(rf"^{name} = (\S+)", text, re.M)
+    if not found:
+        raise SystemExit(f"record: no {name} was printed")
+    return float(found[-1])
+
+
+def speed():
+    """The same burst on the model in Icarus and on the transistors in ngspice, at tt."""
+    setup = ["signoff", "sim", str(CONFIG), "model", "burst", "--corner", "tt", "--out", str(SPEED)]
+    if subprocess.run(setup).returncode != 0:
+        raise SystemExit("record: the tt runs of model and burst failed")
+    model_folder = SPEED / "spec" / "model" / "tt"
+    burst_folder = SPEED / "spec" / "burst" / "tt"
+
+    # TRANSISTORS
+    deck = (burst_folder / "run.sp").read_text()
+    if not re.search(r"^tran 2n 18u 0 5n$", deck, re.M):
+        raise SystemExit("record: the burst deck has no 'tran 2n 18u 0 5n' line")
+    (burst_folder / "long.sp").write_text(re.sub(r"^tran 2n 18u 0 5n$", f"tran 2n {BURST_US}u 0 5n",
+                                                 deck, flags=re.M))
+    spice_seconds, spice_log = timed(["ngspice", "-b", "long.sp"], burst_folder, "long.log")
+
+    # MODEL
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+    sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", "rtl/sequencer.sv", "model/rational.sv",
+               "model/siklo.sv", "benches/model_burst.sv"]
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_burst",
+                       '-Pmodel_burst.PARAMETERS="siklo_params.txt"', f"-Pmodel_burst.STOP={BURST_US}000.0",
+                       "-o", "burst.vvp"] + [str(Path(source).resolve()) for source in sources]
+    icarus_build, _ = timed(compile_command, model_folder, "burst_icarus_build.log")
+    icarus_seconds, icarus_log = timed(["vvp", "-n", "burst.vvp"], model_folder, "burst_icarus.log")
+    build_command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "-DFUNCTIONAL",
+                     "-DUNIT_DELAY=", "--top-module", "model_burst", '-GPARAMETERS="siklo_params.txt"',
+                     f"-GSTOP={BURST_US}000.0", "-o", "model_burst"] + [str(Path(s).resolve()) for s in sources]
+    verilator_build, _ = timed(build_command, model_folder, "burst_verilator_build.log")
+    verilator_seconds, verilator_log = timed(["obj_dir/model_burst"], model_folder, "burst_verilator.log")
+
+    rows = [("ngspice, transistors (extracted stage1, schematic stage2 and bias)", spice_seconds, None, spice_log),
+            ("Icarus, real-number model with tt parameters", icarus_seconds, icarus_build, icarus_log),
+            ("Verilator, real-number model with tt parameters", verilator_seconds, verilator_build, verilator_log)]
+    text = ["# Model speed", "",
+            f"The burst bench's stimulus (half-scale DC until READY, then a full-scale 200 kHz tone at 16 MS/s) "
+            f"was run for {BURST_US} us at tt on the transistors in ngspice, and on the model in Icarus and in "
+            "Verilator with the parameters that the model bench measured at tt, by `make model-speed` "
+            "(python3 benches/record.py speed). The times are wall-clock seconds on one core of this machine. "
+            "The model's run time excludes its build, which is given beside it.", "",
+            "| Simulator | Run (s) | Build (s) | Ratio to ngspice | ready_us | vout_vppd |", "|---|---|---|---|---|---|"]
+    for name, seconds, build, log in rows:
+        built = "" if build is None else f"{build:.1f}"
+        text.append(f"| {name} | {seconds:.2f} | {built} | {spice_seconds / seconds:.1f} | "
+                    f"{figure(log, 'ready_us'):.4f} | {figure(log, 'vout_vppd'):.4f} |")
+    text.append("")
+    Path("doc/model_speed.md").write_text("\n".join(text))
+    print("record: doc/model_speed.md")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("kind", choices=["crossings", "montecarlo"])
+    parser.add_argument("kind", choices=["crossings", "montecarlo", "speed"])
     options = parser.parse_args()
-    if options.kind == "crossings":
+    if options.kind == "speed":
+        speed()
+    elif options.kind == "crossings":
         config = crossing_config()
         runs = [simulate(config, "siklo_crossings", [bench]) for bench in CROSSING_BENCHES]
         corners = ", ".join(f"{n} ({p}, {v} V, {t} C, passives {r})" for n, p, v, t, r in CROSSINGS)

@@ -50,6 +50,20 @@ def schematic_stage1(root, cells):
     return cells[:found.start()] + text + cells[found.end():]
 
 
+def simulate(work, name, lines, program="trim"):
+    """Runs one deck in batch ngspice; returns its log."""
+    deck = work / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    log = work / f"{name}.log"
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
+                                stderr=subprocess.STDOUT, timeout=900)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise SystemExit(f"{program}: ngspice failed on {deck}, see {log}")
+    return text
+
+
 def run_codes(root, work, name, codes, point, schematic=False):
     """One AC sweep for each code; returns {code: f3db in Hz}."""
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -66,15 +80,7 @@ def run_codes(root, work, name, codes, point, schematic=False):
         lines += [f"alterparam code = {code}", "reset", "ac dec 40 10k 10meg",
                   "let mag_out = mag(v(outp) - v(outn))", f"wrdata {name}_code{code}.txt mag_out"]
     lines += ["quit", ".endc", ".end"]
-    deck = work / f"{name}.sp"
-    deck.write_text("\n".join(lines) + "\n")
-    log = work / f"{name}.log"
-    with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=work, stdout=out,
-                                stderr=subprocess.STDOUT, timeout=900)
-    text = log.read_text()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
-        raise SystemExit(f"trim: ngspice failed on {deck}, see {log}")
+    simulate(work, name, lines)
     found = {}
     for code in codes:
         data = f3db.measure([str(work / f"{name}_code{code}.txt"), "--form", "mag", "--column", "mag_out"])

@@ -140,3 +140,45 @@ The built first circuit was reviewed once every transistor row held on the schem
      - Minor
      - The layout fault trim_switch_width (the P bank's eight-unit switch drawn 10 um wide instead of 20 um) is aimed at LVS.
      - faults check of `signoff run signoff/stage1.toml`
+   * - 19
+     - The flow's timing check fails on the clock gate's EN pin (plan review finding 10)
+     - OpenSTA infers a clock-gating check on the and2 that gates CLK with EN, and with EN's input delay at 12.5 ns it reports -18.75 ns of hold slack at any corner.
+     - Serious
+     - EN and RST_N are false paths in flow/seqflow/constraint.sdc, with the reason beside them (asynchronous by design, taken by the two-flop synchroniser).
+     - sequencer_slack row (0.205 ns worst, hold at fast) and sequencer_route row (0 violations) from the seqflow bench. Without the false path the flow's own repair left -5.6 ns at fast, and the unrepaired gating check read about -18.5 ns.
+   * - 20
+     - The model bench loses OA1 once stage1 is extracted (plan review finding 11)
+     - The flat extraction has no ota1 subcircuit, and fitting OA1 inside stage1 with its CMFB closed through V1 counts C1 twice, about 5 dB wrong at 32 MHz.
+     - Serious
+     - benches/model.py breaks each amplifier's output from the network at OA1P/V1P and OA2P/OUTP on the netlist that the rows simulate, and solves h'21 and h'22 from one voltage and one current injection at every frequency.
+     - model_f3db row (0.43, 0.05 and 0.76 % at tt, slow and fast), with the DAC images at 16 and 32 MHz printed for model and transistors side by side (within 0.1 and 0.45 dB)
+   * - 21
+     - An explicit fixed-step integrator diverges on the fitted amplifier poles (plan review finding 12)
+     - Forward Euler at 0.5 ns is unstable above 0.64 GHz, and OA1's fitted poles reach several GHz.
+     - Serious
+     - Every pole-residue section and every capacitor of the model steps by one bilinear transform pre-warped at 16 MHz (model/rational.sv, model/siklo.sv), which is stable for any stable pole.
+     - tests/test_model.py, which holds an exact 1 MHz, Q = 0.707 section to 0.1 % in f3db and 0.1 dB at 16 and 32 MHz, and the model_f3db row
+   * - 22
+     - The Icarus reset test at time zero (plan review finding 16)
+     - With RST_N low from time zero and no clock, a missed x-to-0 edge leaves every output unknown.
+     - Minor
+     - The reset test starts with EN and RST_N high and drops RST_N after 1 ns. The same holds for chip simulations, and the datasheet says so.
+     - sequencer_reset row (0 unknown outputs) from the seqtest bench
+   * - 23
+     - The staircase moves the model's f3db (plan review finding 17)
+     - A 16 MS/s zero-order hold droops 0.056 dB at 1 MHz, which moves f3db by -0.6 %.
+     - Minor
+     - The model's f3db comes from its response to a current step, transformed exactly at any frequency (measure/response.py), and the transistors' from their AC.
+     - model_f3db row
+   * - 24
+     - The agreement row cannot catch a circuit slip (plan review finding 18)
+     - A faithful model follows any slip, so model_f3db stays met.
+     - Minor
+     - The project row model_f3db_trimmed holds the model's own f3db at the picked code to 0.9 to 1.1 MHz, and the circuit fault rff_length (the four RFF segments at l = 26.06 um instead of 20.66 um) is aimed at it.
+     - faults check of `signoff run signoff/siklo.toml`, which catches it at slow (0.847 MHz at code 0, against 1.069 MHz clean). At tt and fast the trim search picks another code and the row stays met.
+   * - 25
+     - Figures of the models configuration are a mix (plan review finding 19)
+     - Once stage1 is drawn, the rows simulate its extraction beside the schematic stage2 and bias, while signoff labels them schematic.
+     - Minor
+     - The datasheet tags every figure as model, schematic, or extracted stage1 with schematic stage2 and bias, and names its run.
+     - doc/datasheet.md

@@ -14,7 +14,7 @@ def _db(ratio):
     return max(20.0 * math.log10(ratio), FLOOR_DB) if ratio > 0 else FLOOR_DB
 
 
-def thd(time, value, f0, start, periods=None, harmonics=10, points=64, path=None):
+def spectrum(time, value, f0, start, periods=None, harmonics=10, points=64, path=None):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     check_scale(time, "time", 4, path)
@@ -59,8 +59,14 @@ def thd(time, value, f0, start, periods=None, harmonics=10, points=64, path=None
     uniform = CubicSpline(time[first:last], value[first:last])(grid)
 
     # SPECTRUM
-    spectrum = np.fft.rfft(uniform) / count
-    amplitude = 2.0 * np.abs(spectrum[periods * np.arange(1, max(harmonics, 3) + 1)])
+    amplitude = 2.0 * np.abs(np.fft.rfft(uniform) / count)
+    frequency = np.arange(len(amplitude)) * f0 / periods
+    return frequency, amplitude, periods
+
+
+def thd(time, value, f0, start, periods=None, harmonics=10, points=64, path=None):
+    _, amplitude, periods = spectrum(time, value, f0, start, periods, harmonics, points, path)
+    amplitude = amplitude[periods * np.arange(1, max(harmonics, 3) + 1)]
     fundamental = amplitude[0]
     if fundamental <= 0:
         raise MeasureError("no fundamental in the window", path)

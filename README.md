@@ -41,8 +41,14 @@ Every figure below comes from `signoff run signoff/siklo.toml` on this tree, wit
 | Output CM error at release after a supply ramp (mV) | at most 50 | 7.7 | 33.9 | 32.7 |
 | Smallest tail voltage of any pair (V) | at least 0.2 (own row) | 0.66 | 0.50 | 0.82 |
 | Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 25 | 16 |
+| Model f3db against the transistors, same corner and code (%) | at most 3 | 0.43 | 0.05 | 0.76 |
+| Model f3db at the picked trim code (MHz) | 0.9 to 1.1 (own row) | 1.006 | 1.069 | 0.975 |
+| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| Routed sequencer: violations / worst slack at slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.205 | | |
 
-The corner crossings (doc/crossings.md) and the Monte Carlo record (doc/montecarlo.md) are runs outside CI, each with its command and on the same netlists. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. The model, the sequencer's self-checking bench and reset test and its OpenROAD flow are not built yet. Their rows stand in signoff/pending, which CI prints, with the planted clamp fault that the drawn clamp no longer lets the clamp_residue row see.
+The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus and from the kit's OpenROAD flow, each run once without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
+
+The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. signoff/pending, which CI prints, holds one item: the planted clamp fault, which the drawn clamp no longer lets the clamp_residue row see, and which stage1's LVS catches.
 
 ## Stage1 layout
 
@@ -57,11 +63,12 @@ Stage1 (OA1, its CMFB, the C1 array with its trim switches and clamp, and the RF
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
 
 - `make` builds the sequencer for d_cosim and its gate-level netlist, draws stage1 into build/layout/stage1.gds, runs every bench at the typical corner and writes the results table to build/results.md.
 - `make check` runs what CI runs: the build, the tests, the pending list, `signoff run signoff/siklo.toml` and `signoff run signoff/stage1.toml`.
-- `make crossings` and `make montecarlo` run the records that CI does not, and write doc/crossings.md and doc/montecarlo.md with their commands. `make plot` draws doc/stage1_layout.png from the GDS with layout/plot.py.
+- `make crossings`, `make montecarlo` and `make model-speed` run the records that CI does not, and write doc/crossings.md, doc/montecarlo.md and doc/model_speed.md with their commands.
+- `make curves` draws the datasheet's curves with benches/plots.py in a venv of its own with matplotlib, and `make plot` draws doc/stage1_layout.png from the GDS with layout/plot.py.
 
 ## Pins
 
@@ -83,9 +90,10 @@ The project needs ngspice 45 with d_cosim, Verilator, Yosys, Magic, Netgen, KLay
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: bias, ota1, ota2, cmfb, clamp, capbank, stage1, stage2, siklo_core |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| flow/ | the Yosys script and the converter that writes the gate-level sequencer over the kit's cell netlists |
+| model/ | the real-number SystemVerilog model of the macro and its pole-residue sections |
+| flow/ | the Yosys script and the converter that write the gate-level sequencer over the kit's cell netlists, and the sequencer's OpenROAD flow (flow/seqflow) |
 | layout/ | the Magic Tcl script that draws stage1 from the kit's device generators, and the PNG plotter |
-| benches/ | ngspice decks, the trim search, the bench fixtures and the records outside CI |
-| measure/ | THD, -3 dB frequency and settling measurements, with tests in tests/ |
+| benches/ | ngspice decks, the trim search, the model bench and its testbenches, the sequencer's testbench and flow script, the bench fixtures, the curves and the records outside CI |
+| measure/ | THD, -3 dB frequency, settling, vector-fitting and step-response measurements, with tests in tests/ |
 | signoff/ | the configurations of the macro (siklo) and of the drawn stage1, the copies of the locked limits and the pending list |
-| doc/ | design review, design failures, the crossing and Monte Carlo records, the layout picture and the values of the last sign-off run |
+| doc/ | datasheet, design review, design failures, the records outside CI, the curves and layout picture, and the values of the last sign-off run |

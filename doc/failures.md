@@ -83,3 +83,15 @@ A trial script ran `drc style drc(full)` in the Magic session before `gds write`
 ## Miller capacitors over the generator's size limit
 
 The kit's MIM generator clamps w and l at 30 um, while OA1's Miller capacitors are 31.5 um square. The script passes wmax and lmax of 31.5 with the size, and both DRC decks accept the result.
+
+## Model held in reset from time zero
+
+The first model testbench held EN low from time zero and raised it later. READY never rose, and the Icarus run went on until it was stopped by hand. The sequencer resets on a falling edge of EN and RST_N, and a level that is low from time zero gives no edge, so the count stayed unknown. Every testbench of the model now starts with EN and RST_N high and drops them after 1 ns, and the datasheet asks the same of chip simulations.
+
+## Icarus and the model's parameter file
+
+Two constructs of the first model/siklo.sv failed in Icarus 13 and not in Verilator. A string-typed parameter given a parent's parameter failed elaboration with "Unable to bind variable", so the model's PARAMETERS and the testbenches' file names are untyped parameters. A case statement on a string gave "%cmp/u operand width mismatch" at run time, so the parameter reader compares names in an if chain. tests/test_model.py runs the model in both simulators and compares every sample.
+
+## AC points at 1 kHz and 1 MHz
+
+The model bench first asked ngspice for `ac lin 2 1k 1meg`, and ngspice wrote only the first point, so the 32 MHz image was missing. It now asks for three points (1 kHz, 1 MHz and 2 MHz, or 16, 32 and 48 MHz) and checks the frequencies it reads.

@@ -1,0 +1,9 @@
+# Model speed
+
+The burst bench's stimulus (half-scale DC until READY, then a full-scale 200 kHz tone at 16 MS/s) was run for 100 us at tt on the transistors in ngspice, and on the model in Icarus and in Verilator with the parameters that the model bench measured at tt, by `make model-speed` (python3 benches/record.py speed). The times are wall-clock seconds on one core of this machine. The model's run time excludes its build, which is given beside it.
+
+| Simulator | Run (s) | Build (s) | Ratio to ngspice | ready_us | vout_vppd |
+|---|---|---|---|---|---|
+| ngspice, transistors (extracted stage1, schematic stage2 and bias) | 131.92 |  | 1.0 | 7.0392 | 0.9991 |
+| Icarus, real-number model with tt parameters | 12.41 | 0.1 | 10.6 | 7.0377 | 0.9994 |
+| Verilator, real-number model with tt parameters | 0.12 | 9.4 | 1064.9 | 7.0377 | 0.9994 |
