@@ -9,7 +9,7 @@ BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clamp
 CONFIG := signoff/siklo.toml
 STAGE1 := signoff/stage1.toml
 
-.PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed clean
+.PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed model-parameters clean
 
 all: results
 
@@ -101,6 +101,9 @@ montecarlo: build
 
 model-speed: build
 	python3 benches/record.py speed
+
+model-parameters: build
+	python3 benches/record.py parameters
 
 clean:
 	rm -rf build

@@ -60,6 +60,11 @@ module siklo #(
       .ready  (ready)
   );
 
+  // A reset level that is low from time zero gives no edge, so the flops stay unknown.
+  always @(posedge en)
+    if ($isunknown({bias_on, clamp, ready}))
+      $warning("siklo: EN rose with the sequencer unknown; drive EN or RST_N low after time zero");
+
   // NETWORK STATE
   real k;  // bilinear s = k*(1 - 1/z)/(1 + 1/z), pre-warped at WarpHz
   real x = 0.0, v1 = 0.0, b = 0.0, o = 0.0, i1 = 0.0, i2 = 0.0;

@@ -92,3 +92,15 @@ def test_model_runs_alike_in_icarus_and_verilator(tmp_path):
         assert len(first) == len(second) == 2001
         assert np.ptp(first) > 0.02
         assert np.max(np.abs(first - second)) < 1e-9
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_shipped_parameters_load(tmp_path, corner):
+    path = ROOT / "model" / "parameters" / f"{corner}.txt"
+    assert path.is_file(), f"{path} is missing, run 'make model-parameters'"
+    icarus(tmp_path, "model_response", MODEL + [ROOT / "benches/model_response.sv"],
+           [("PARAMETERS", f'"{path}"'), ("SAMPLES", 8000), ("SETTLE", 2000.0)])
+    samples = np.loadtxt(tmp_path / "response_code3.txt", skiprows=1)
+    step = samples[-1] - samples[0]
+    assert np.all(np.isfinite(samples))
+    assert 0.8 * 25e-3 < step < 1.2 * 25e-3
