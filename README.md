@@ -46,7 +46,7 @@ Every figure below comes from `signoff run signoff/siklo.toml` on this tree, wit
 | Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Routed sequencer: violations / worst slack at slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.205 | | |
 
-The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus and from the kit's OpenROAD flow, each run once without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
+The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus, and from the kit's OpenROAD flow, which times the routed sequencer on its extracted parasitics. Each runs once, without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
 
 The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. signoff/pending, which CI prints, holds one item: the planted clamp fault, which the drawn clamp no longer lets the clamp_residue row see, and which stage1's LVS catches.
 
