@@ -64,6 +64,7 @@ module model_burst #(
         end
       end
       if ($realtime >= STOP) begin
+        if (ready_time < 0.0) $fatal(1, "model_burst: READY never rose");
         $display("ready_us = %.4f", (ready_time - 1500.0) / 1000.0);
         $display("vout_vppd = %.5f", vmax - vmin);
         $finish;
