@@ -8,6 +8,7 @@ PYTHON_EXE ?= python3
 BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model seqtest seqflow
 CONFIG := signoff/siklo.toml
 STAGE1 := signoff/stage1.toml
+DRAWN_CONFIGS := signoff/stage1.toml signoff/stage2.toml signoff/bias.toml
 
 .PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed model-parameters clean
 
@@ -40,15 +41,17 @@ $(SEQ)/sequencer_gl.spice: rtl/sequencer.sv flow/synth.ys flow/gl2spice.py
 	python3 flow/gl2spice.py $(SEQ)/sequencer_gl.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --name sequencer_gl
 
-# STAGE1 LAYOUT
+# LAYOUT
 # Magic in batch exits 0 whatever the script did, so the GDS itself is the test.
-layout: $(LAYOUT)/stage1.gds
+DRAWN := stage1 stage2 bias
 
-$(LAYOUT)/stage1.gds: layout/stage1.tcl
+layout: $(DRAWN:%=$(LAYOUT)/%.gds)
+
+$(LAYOUT)/%.gds: $(wildcard layout/*.tcl)
 	rm -f $@
 	mkdir -p $(LAYOUT)
-	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/stage1.tcl < /dev/null > magic.log 2>&1
-	@test -s $@ || { tail -n 20 $(LAYOUT)/magic.log; echo "layout: no $@"; exit 1; }
+	cd $(LAYOUT) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl < /dev/null > $*.log 2>&1
+	@test -s $@ || { tail -n 20 $(LAYOUT)/$*.log; echo "layout: no $@"; exit 1; }
 
 plot: $(LAYOUT)/stage1.gds
 	$(PYTHON_EXE) layout/plot.py $< doc/stage1_layout.png
@@ -90,7 +93,7 @@ check: test
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)
-	signoff run $(STAGE1)
+	@for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
 
 # RECORDS OUTSIDE CI
 crossings: build

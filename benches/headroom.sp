@@ -27,11 +27,11 @@ foreach mode 0 1
     alterparam idac = $dac
     reset
     op
-    * Stage1 is simulated as its flat extraction, whose inner nets are named xoa_tail.
+    * The stages are simulated as their flat extractions, whose inner nets are named xoa_tail.
     let oa1 = v(xcore.xs1.xoa_tail)
-    let oa2 = v(xcore.xs2.xoa.tail)
+    let oa2 = v(xcore.xs2.xoa_tail)
     let cm1 = v(xcore.xs1.xcm_tail)
-    let cm2 = v(xcore.xs2.xcm.tail)
+    let cm2 = v(xcore.xs2.xcm_tail)
     echo "tails with clamp $mode and DAC $dac: oa1 $&oa1, oa2 $&oa2, cm1 $&cm1, cm2 $&cm2"
     let tails = vector(4)
     let tails[0] = oa1

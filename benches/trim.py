@@ -12,6 +12,7 @@ from measure.waveform import MeasureError  # noqa: E402
 
 TARGET_HZ = 1e6
 CODES = range(8)
+DRAWN = ("stage1", "stage2", "bias")
 
 FIXTURE = """
 .param code=3
@@ -39,15 +40,26 @@ def core_subckt(root):
     return found.group(0)
 
 
-def schematic_stage1(root, cells):
-    """The cells with stage1 as its schematic, whatever netlist of it sign-off gave."""
-    found = re.search(r"^\.subckt stage1 .*?^\.ends\b[^\n]*$", cells, re.M | re.S | re.I)
-    if not found:
-        raise SystemExit("trim: no stage1 subcircuit in the netlist")
+def schematic_cells(root, cells):
+    """The netlist with every drawn cell as its schematic, whatever sign-off gave for it."""
     folder = root / "circuits"
-    text = (folder / "stage1.spice").read_text()
-    text = re.sub(r"^\.include\s+(\S+)\s*$", lambda line: (folder / line.group(1)).read_text(), text, flags=re.M)
-    return cells[:found.start()] + text + cells[found.end():]
+    included = set()
+
+    def expand(line):
+        name = line.group(1)
+        if name in included:
+            return ""
+        included.add(name)
+        return (folder / name).read_text()
+
+    for cell in DRAWN:
+        found = re.search(rf"^\.subckt {cell} .*?^\.ends\b[^\n]*$", cells, re.M | re.S | re.I)
+        if not found:
+            raise SystemExit(f"trim: no {cell} subcircuit in the netlist")
+        text = (folder / f"{cell}.spice").read_text()
+        text = re.sub(r"^\.include\s+(\S+)\s*$", expand, text, flags=re.M)
+        cells = cells[:found.start()] + text + cells[found.end():]
+    return cells
 
 
 def simulate(work, name, lines, program="trim"):
@@ -69,7 +81,7 @@ def run_codes(root, work, name, codes, point, schematic=False):
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     if schematic:
-        cells = schematic_stage1(root, cells)
+        cells = schematic_cells(root, cells)
     fixture = (root / "benches" / "include" / "fixture.spice").read_text()
     lines = [f"SIKLO trim {name}", header]
     if point:
@@ -99,8 +111,8 @@ def main():
     index = pick.nearest([nominal[code] for code in CODES], TARGET_HZ)
     chosen = list(CODES)[index]
 
-    # SHIFT FROM THE SCHEMATIC STAGE1
-    # Zero while stage1 is simulated as its schematic; with the layout it is the extraction's share.
+    # SHIFT FROM THE SCHEMATIC CORE
+    # Zero while every block is simulated as its schematic; with the layouts it is the extraction's share.
     reference = run_codes(root, work, "schematic", [0, 7], point=True, schematic=True)
     for code, value in reference.items():
         print(f"f3db_shift_code{code}_pct = {100 * (nominal[code] / value - 1):.3f}")

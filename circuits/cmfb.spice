@@ -12,8 +12,8 @@ XRSN1 OUTN sn1 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
 XRSN2 sn1 sn2 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
 XRSN3 sn2 sn3 VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
 XRSN4 sn3 SENSE VSS sky130_fd_pr__res_high_po w=0.69 l=25.41
-XCSP  OUTP SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF bypass, zero near 16 MHz
-XCSN  OUTN SENSE sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+XCSP  SENSE OUTP sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pF bypass, zero near 16 MHz, bottom plate on the output
+XCSN  SENSE OUTN sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * TAIL BIAS
 XMPD  IB   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32

@@ -28,12 +28,4 @@ XR1N1 BN r1n VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
 XR1N2 r1n OUTP VSS sky130_fd_pr__res_high_po w=2.85 l=14.26
 XCL   VDD VSS BP OUTN BN OUTP CLAMP clamp
 
-* ESTIMATED PARASITICS
-* Estimate, bottom plates of one bank: 33 units of 12.1 fF. Each met3 plate is 25.33 um square (0.14 um enclosure of the MIM),
-* 642 um^2 at 12.37 aF/um^2 plus 101 um of edge at 41 aF/um, from the met3-to-substrate values of the kit's Magic extraction rules.
-CBPP OUTN VSS 400f
-CBPN OUTP VSS 400f
-* Estimate, top-plate wiring of one bank: about 500 um of met4 strap and feed at 0.1 fF/um.
-CVGP BP VSS 50f
-CVGN BN VSS 50f
 .ends stage2
