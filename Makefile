@@ -7,7 +7,6 @@ PYTHON_EXE ?= python3
 
 BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model seqtest seqflow
 CONFIG := signoff/siklo.toml
-STAGE1 := signoff/stage1.toml
 DRAWN_CONFIGS := signoff/stage1.toml signoff/stage2.toml signoff/bias.toml
 
 .PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed model-parameters clean
@@ -53,8 +52,18 @@ $(LAYOUT)/%.gds: $(wildcard layout/*.tcl)
 	cd $(LAYOUT) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -n 20 $(LAYOUT)/$*.log; echo "layout: no $@"; exit 1; }
 
-plot: $(LAYOUT)/stage1.gds
-	$(PYTHON_EXE) layout/plot.py $< doc/stage1_layout.png
+plot: $(DRAWN:%=$(LAYOUT)/%.gds)
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/stage1.gds doc/stage1_layout.png --title "SIKLO stage1 layout" \
+		--source "$(LAYOUT)/stage1.gds, drawn by layout/stage1.tcl" \
+		--block "C1 array=stage1_array" --block "OA1=stage1_ota_amplifier" --block "OA1 CMFB=stage1_ota_cmfb" \
+		--block "RFB pair=stage1_rfb"
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/stage2.gds doc/stage2_layout.png --title "SIKLO stage2 layout" \
+		--source "$(LAYOUT)/stage2.gds, drawn by layout/stage2.tcl" \
+		--block "C2 array=stage2_array" --block "OA2=stage2_ota_amplifier" --block "OA2 CMFB=stage2_ota_cmfb" \
+		--block "RFF pair=stage2_rff" --block "R1 pair=stage2_r1"
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/bias.gds doc/bias_layout.png --title "SIKLO bias block layout" \
+		--source "$(LAYOUT)/bias.gds, drawn by layout/bias.tcl" \
+		--rows switches "mirror row" "cascode row" "PMOS row" "VCM divider"
 
 # DATASHEET CURVES
 # CI's venv has no matplotlib, so the curves get a venv of their own; the benches' posts run from
@@ -81,8 +90,10 @@ results: build
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 		tail -n +3 build/signoff/siklo.sim.$$bench/spec/table.md >> build/results.md; \
 	done
-	@signoff sim $(STAGE1) stage1loop --corner tt || exit 1
-	@tail -n +3 build/signoff/stage1.sim.stage1loop/spec/table.md >> build/results.md
+	@for pair in stage1:stage1loop stage2:loops bias:biascurrents; do \
+		signoff sim signoff/$${pair%%:*}.toml $${pair#*:} --corner tt || exit 1; \
+		tail -n +3 build/signoff/$${pair%%:*}.sim.$${pair#*:}/spec/table.md >> build/results.md; \
+	done
 	@echo "results table: build/results.md"
 
 # CHECKS

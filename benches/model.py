@@ -130,10 +130,16 @@ def amplifier(work, name):
 
 def open_stage2(cells):
     """The netlist with stage2's OA2 input nodes brought out as ports."""
-    found = re.search(r"^(\.subckt stage2 [^\n]*)$", cells, re.M | re.I)
-    if not found or not re.search(r"^XOA\s+\S+\s+\S+\s+BP\s+BN\s", cells, re.M | re.I):
+    found = re.search(r"^\.subckt stage2 [^\n]*$(.*?)^\.ends", cells, re.M | re.S | re.I)
+    body = found.group(1) if found else ""
+
+    # OA2's inputs: the schematic's XOA line, or in an extraction the gates of its native pair
+    schematic = re.search(r"^XOA\s+\S+\s+\S+\s+BP\s+BN\s", body, re.M | re.I)
+    extracted = all(re.search(rf"^X\w+\s+\S+\s+{net}\s+\S+\s+VSS\s+sky130_fd_pr__nfet_03v3_nvt\s", body, re.M | re.I)
+                    for net in ("BP", "BN"))
+    if not (schematic or extracted):
         raise SystemExit("model: stage2 in the netlist does not have OA2's inputs at BP and BN")
-    return cells[:found.end()] + " BP BN" + cells[found.end():]
+    return cells[:found.start(1)] + " BP BN" + cells[found.start(1):]
 
 
 def network_runs(root, work, levels):

@@ -10,8 +10,8 @@ from pathlib import Path
 CONFIG = Path("signoff/siklo.toml")
 LIMITS = Path("signoff/siklo.limits.toml")
 CROSSED = Path("build/crossings/siklo_crossings.toml")
-NETLIST = ("The netlist is the sign-off configuration's: the drawn stage1 as its extraction, stage2 and bias as "
-           "schematics, which is why signoff labels the figures schematic.")
+NETLIST = ("The netlist is the sign-off configuration's: the drawn stage1, stage2 and bias as their extractions, "
+           "with the sequencer's kit cells as schematics.")
 
 # CROSSINGS
 # Transistors against supply and temperature with their own passives, then passives against transistors.

@@ -45,6 +45,6 @@ XM14  OUTN IB   VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.
 * COMPENSATION
 XCCP  ZP   OUTP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 XCCN  ZN   OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-XRZP  O1N  ZP   VSS sky130_fd_pr__res_high_po w=1.41 l=1.5 $ zero moved past the output pole
-XRZN  O1P  ZN   VSS sky130_fd_pr__res_high_po w=1.41 l=1.5
+XRZP  O1N  ZP   VSS sky130_fd_pr__res_high_po w=0.69 l=1.9 $ 1.4 kOhm, as OA1: the zero near 90 MHz gives back the phase that the drawn outputs take
+XRZN  O1P  ZN   VSS sky130_fd_pr__res_high_po w=0.69 l=1.9
 .ends ota2

@@ -182,3 +182,67 @@ The built first circuit was reviewed once every transistor row held on the schem
      - Minor
      - The datasheet tags every figure as model, schematic, or extracted stage1 with schematic stage2 and bias, and names its run.
      - doc/datasheet.md
+
+Layout by block
+---------------
+
+The drawn stage1 was measured against its circuit before the layout by block, and the third round of the plan's review added one case on the unit pitch. Each row below is a repair kept in the new array, op amp or stage. The figures in the last column come from the runs named there, on the layouts that `make layout` writes from layout/*.tcl, all extracted by Magic with capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - Guard rings of the array's switches reach no metal
+     - The 14 native switches and ties were generated with viagb 0, so their rings were local interconnect and tap only, merged into the substrate by Magic. LVS and the latch-up rules passed, while 89 % of the switch column's NMOS diffusion was more than 6 um from a tap wired to VSS.
+     - Serious
+     - layout/array.tcl contacts every ring to the VSS trunk on met1 and met2.
+     - DRC of stage1 and stage2 in `signoff run signoff/stage1.toml` and `signoff/stage2.toml`
+   * - 27
+     - Top-plate verticals of unequal length
+     - The verticals ran 2P 1P 0P 0N 1N 2N, so every N track was 16 to 80 um longer. Extracted, INP read 458.7 fF to VSS against INN 504.0 fF, and top2p 262.7 fF against top2n 314.6 fF.
+     - Minor
+     - The verticals run interleaved INP INN 2P 2N 1P 1N 0P 0N on met3 between VSS shields, left of the switch column.
+     - doc/capacitance.md, where no P/N pair of the new stage1 differs by more than 1.5 % (INP 580.1 fF, INN 581.2 fF)
+   * - 28
+     - Virtual-ground channels left open
+     - Nothing covered the channels, so the chip's fill, power grid or routing could land on them after sign-off, unevenly between P and N.
+     - Minor
+     - A VSS met5 lid covers every channel and the verticals, tied to the VSS rail by via4.
+     - DRC of both stages, and the extracted figures of doc/capacitance.md, which include the lid
+   * - 29
+     - CMFB bypass capacitors with their bottom plate on SENSE
+     - The 0.2 pF MIMs put their met3 on the sense node, 10.5 fF to VSS inside the CM loop.
+     - Minor
+     - circuits/cmfb.spice and layout/ota.tcl turn them over, so the bottom plate is on the sensed output and the top plate on SENSE. SENSE reads 5.9 fF to VSS.
+     - LVS of both stages, which compares the plate order, and the pm_cm1_deg and pm_cm2_deg figures of the loops bench
+   * - 30
+     - Chip-top marker inside the array
+     - Magic's GDS writer adds the low-tap-density marker (81/14) over the top cell's box shrunk by 250 um on every side, which the old 4.86e5 um^2 stage1 had inside its array.
+     - Minor
+     - The compact stages are 313 um tall, so the shrunk box is empty and the marker is not written. The macro will need it stripped.
+     - build/layout/stage1.gds, stage2.gds and bias.gds hold no 81/14 shape (read once with KLayout's Python module, not in CI)
+   * - 31
+     - Digital lines under top-plate tracks
+     - TRIM2 ran under top2n (3.68 fF) and the inverted clamp under top2p (1.65 fF).
+     - Minor
+     - The verticals stand left of the switch column, so no digital line runs under a top-plate or virtual-ground track. The largest remaining couplings are inside the switch cells, a gate beside its own source or drain: TRIM2 0.85 fF to top2p and to top2n, CLAMP 0.85 fF to INP and 0.78 fF to INN (the array extracted alone).
+     - doc/capacitance.md for the plate nets
+   * - 32
+     - Op amp row ties contacted at their ends only
+     - About 0.5 kOhm of tap ran to the middle of OA1's 52 um output rows.
+     - Minor
+     - layout/ota.tcl contacts each row's tie to its rail in every gap between stripes and rings the op amp with a p-tap ring on metal1.
+     - DRC and LVS of both stages
+   * - 33
+     - A unit pitch set by the MIM spacing alone breaks capm.11 (plan review finding 22)
+     - Units of different bottom plates side by side at 25.05 + 0.84 um: the generated unit's met3 is 26.91 um wide, and capm.11 keeps a MIM 1.34 um from unrelated met3.
+     - Minor
+     - The array is drawn at a pitch of 28.1 um. The generator places the MIM off-centre in its met3, so 28.05 um is the least that holds, not the 27.4 um of the plan.
+     - DRC of both stages

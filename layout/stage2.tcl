@@ -2,7 +2,7 @@ proc draw_stage2 {cell} {
     set array [draw_array ${cell}_array BP OUTN BN OUTP]
     set ota [draw_ota ${cell}_ota \
         {inp BP inn BN outp OA2P outn OA2N sensep OUTP sensen OUTN vcm VCM ib_oa IB_OA ib_cm IB_CM} \
-        {pair_w 40 pair_l 0.6 pair_nf 4 rz_w 1.41 rz_l 1.5}]
+        {pair_w 40 pair_l 0.6 pair_nf 4 rz_w 0.69 rz_l 1.9}]
     set rff [draw_resistor_pair ${cell}_rff 2.85 20.66 {a_p V1N mid_p rffp b_p BP a_n V1P mid_n rffn b_n BN}]
     set r1 [draw_resistor_pair ${cell}_r1 2.85 14.26 {a_p OUTN mid_p r1p b_p BP a_n OUTP mid_n r1n b_n BN}]
     load $cell -silent

@@ -95,3 +95,23 @@ Two constructs of the first model/siklo.sv failed in Icarus 13 and not in Verila
 ## AC points at 1 kHz and 1 MHz
 
 The model bench first asked ngspice for `ac lin 2 1k 1meg`, and ngspice wrote only the first point, so the 32 MHz image was missing. It now asks for three points (1 kHz, 1 MHz and 2 MHz, or 16, 32 and 48 MHz) and checks the frequencies it reads.
+
+## V1N across the V1P trunk
+
+The first assembly of stage1 from its blocks brought OA1's met3 sense port V1N straight across the channel to its trunk, through the V1P trunk, and LVS reported V1P and V1N as shorted. V1N now climbs to met4 just outside the op amp and drops onto its trunk. Stage2's OUTN sense port does the same.
+
+## R1's output hops
+
+In stage2 the met4 wires that bring R1's output ends over the pair to the OUTP and OUTN trunks were first 2 um wide on a 2 um pitch. Their edges met, and LVS reported OUTP and OUTN as shorted. They now run 4 um apart.
+
+## Unit pitch of the compact array
+
+The plan gave 27.4 um between units of different bottom plates, from the generated unit's 26.91 um of met3 and capm.11's 1.34 um. The generator places the MIM off-centre in its met3, 0.2 um from one edge and 1.66 um from the other, so capm.11 holds only from 28.05 um. The array is drawn at 28.1 um.
+
+## One op amp a Magic session
+
+`draw_ota` called twice in one Magic session left slivers of the thick-oxide marker in the second CMFB's error pair (hvntm.1 in Magic's full rules). The cause was not found. Each stage is drawn in a Magic session of its own, which is clean.
+
+## MIM capacitance in Magic's extraction
+
+Magic's sky130 extraction counts the met4 over a unit's met3 bottom plate as capacitance between the plates, although the MIM's top plate lies between them (84 aF/um^2 in the kit's tech file, 13.8 fF for a unit with its 20 % contact strip). This is a property of the extraction and not of the silicon. The extracted C1 and C2 therefore read about 1 % high, and f3db about 1 % low, against silicon. The trim pick at 27 C and 1.8 V absorbs it. The trim bench prints the shift between the schematic and the extracted core, -0.92 % at code 0 and -1.01 % at code 7 at tt (`signoff sim signoff/siklo.toml trim --corner tt`, with stage1, stage2 and bias extracted).
