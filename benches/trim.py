@@ -114,8 +114,10 @@ def main():
     # SHIFT FROM THE SCHEMATIC CORE
     # Zero while every block is simulated as its schematic; with the layouts it is the extraction's share.
     reference = run_codes(root, work, "schematic", [0, 7], point=True, schematic=True)
-    for code, value in reference.items():
-        print(f"f3db_shift_code{code}_pct = {100 * (nominal[code] / value - 1):.3f}")
+    shifts = {code: 100 * (nominal[code] / value - 1) for code, value in reference.items()}
+    for code, shift in shifts.items():
+        print(f"f3db_shift_code{code}_pct = {shift:.3f}")
+    print(f"f3db_shift_max_pct = {max(abs(shift) for shift in shifts.values()):.3f}")
 
     # HOLD AT THE CORNER'S SUPPLY AND TEMPERATURE
     held = run_codes(root, work, "held", sorted({chosen, 3}), point=False)

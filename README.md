@@ -20,55 +20,71 @@ Between bursts the macro is powered down. On EN the sequencer turns the bias on 
 
 ## Results
 
-Every figure below comes from `signoff run signoff/siklo.toml` on this tree, with the drawn stage1 as its extraction (capacitance only) and stage2, bias and the sequencer's cells as schematics with estimated wire loads. Its verdict was SIGNOFF OPEN, with every transistor row met. signoff's table and doc/values.csv label these figures "schematic", because part of the netlist is. The stage1 loop row comes from `signoff run signoff/stage1.toml`, whose verdict was SIGNOFF PASS, and its values are in doc/values_stage1.csv. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
+Every figure below comes from `signoff run signoff/siklo.toml` on this tree, with stage1, stage2 and the bias block as their extractions (capacitance only) and the sequencer's kit cells as schematics, and its values are in doc/values.csv. signoff labels the rows whose benches include the sequencer's cells "schematic" and the others "configured". Its verdict was SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Burst amplitude after READY, 200 kHz full scale (Vppd) | 0.95 to 1.05 at tt, 0.80 to 1.20 elsewhere | 0.999 | 1.101 | 0.884 |
-| -3 dB frequency, trimmed at 27 C and 1.8 V, over -40 and 85 C, 1.62 and 1.98 V (MHz) | 0.9 to 1.1 | 0.970 to 1.028 | 1.009 to 1.069 | 0.968 to 1.026 |
-| Shift of f3db, extracted stage1 against its schematic, codes 0 / 7 (%) | printed | -1.07 / -1.06 | -1.00 / -0.98 | -1.24 / -1.18 |
-| THD, 100 kHz at 1.00 Vppd (dBc) | at most -60 (stretch -66) | -93.3 | -95.0 | -90.6 |
-| Output noise 10 kHz to 1 MHz, worst trim code (uVrms) | at most 60 (stretch 45) | 32.8 | 29.9 | 33.8 |
-| Output offset, 3 sigma of 30 mismatch samples (mV) | within 15 | -8.0 to 9.0 | | |
-| Wake-up from release to 1 %, half-scale DC (us) | at most 5 | 1.07 | 1.31 | 0.84 |
-| Power-down current, CLK running (uA) | at most 2 | 0.006 | 0.002 | 0.62 |
-| Power-down current, DAC left sinking 50 uA a pin (uA) | at most 2 (own row) | 0.006 | 0.002 | 0.62 |
+| Burst amplitude after READY, 200 kHz full scale (Vppd) | 0.95 to 1.05 at tt, 0.80 to 1.20 elsewhere | 0.999 | 1.102 | 0.884 |
+| -3 dB frequency, trimmed at 27 C and 1.8 V, over -40 and 85 C, 1.62 and 1.98 V (MHz) | 0.9 to 1.1 | 0.971 to 1.029 | 1.010 to 1.069 | 0.968 to 1.027 |
+| Shift of f3db, extracted core against its schematic at 27 C and 1.8 V, codes 0 / 7 (%) | within 1.5 (own row) | -0.93 / -1.01 | -0.89 / -0.93 | -1.07 / -1.11 |
+| THD, 100 kHz at 1.00 Vppd (dBc) | at most -60 (stretch -66) | -92.7 | -94.2 | -90.2 |
+| Output noise 10 kHz to 1 MHz, worst trim code (uVrms) | at most 60 (stretch 45) | 32.9 | 30.1 | 33.9 |
+| Output offset, 3 sigma of 30 mismatch samples (mV) | within 15 | -9.1 to 9.2 | | |
+| Wake-up from release to 1 %, half-scale DC (us) | at most 5 | 1.07 | 1.32 | 0.84 |
+| Power-down current, CLK running (uA) | at most 2 | 0.007 | 0.003 | 0.62 |
+| Power-down current, DAC left sinking 50 uA a pin (uA) | at most 2 (own row) | 0.007 | 0.003 | 0.62 |
 | Active power, full-scale tone (mW) | at most 5 | 3.38 | | |
-| Phase margin OA1 / OA2 differential loops (deg) | at least 60 | 93 / 85 | 95 / 92 | 84 / 80 |
-| Phase margin OA1 / OA2 common-mode loops (deg) | at least 45 | 70 / 65 | 86 / 78 | 57 / 54 |
-| Phase margin of OA1 in the drawn stage1 (deg) | at least 60 | 93 | 95 | 84 |
+| Phase margin OA1 / OA2 differential loops (deg) | at least 60 | 92 / 95 | 94 / 102 | 82 / 86 |
+| Phase margin OA1 / OA2 common-mode loops (deg) | at least 45 | 70 / 69 | 86 / 86 | 56 / 56 |
+| Phase margin of OA1 in the drawn stage1 (deg) | at least 60 | 92 | 94 | 83 |
+| Phase margin of OA2 in the drawn stage2 (deg) | at least 60 (own row) | 95 | 102 | 87 |
+| Bias outputs against the current into IREF, drawn bias block (%) | within 5 (own row) | 0.003 | 0.08 | 0.05 |
 | Supply current at release after a supply ramp (% of settled) | at least 95 | 100.2 | 100.2 | 100.2 |
-| Output CM error at release after a supply ramp (mV) | at most 50 | 7.7 | 33.9 | 32.7 |
+| Output CM error at release after a supply ramp (mV) | at most 50 | 6.0 | 34.0 | 31.1 |
 | Smallest tail voltage of any pair (V) | at least 0.2 (own row) | 0.66 | 0.50 | 0.82 |
-| Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 25 | 16 |
-| Model f3db against the transistors, same corner and code (%) | at most 3 | 0.43 | 0.05 | 0.76 |
-| Model f3db at the picked trim code (MHz) | 0.9 to 1.1 (own row) | 1.006 | 1.069 | 0.975 |
+| Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 24 | 16 |
+| Model f3db against the transistors, same corner and code (%) | at most 3 | 0.46 | 0.06 | 0.79 |
+| Model f3db at the picked trim code (MHz) | 0.9 to 1.1 (own row) | 1.007 | 1.070 | 0.976 |
 | Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Routed sequencer: violations / worst slack at slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.205 | | |
 
 The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus, and from the kit's OpenROAD flow, which times the routed sequencer on its extracted parasitics. Each runs once, without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
 
-The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. signoff/pending, which CI prints, holds one item: the planted clamp fault, which the drawn clamp no longer lets the clamp_residue row see, and which stage1's LVS catches.
+The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. Every crossing meets every row. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow), and 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc, with HD2 at most -116.6 dBc. signoff/pending, which CI prints, holds three items. Two are planted circuit faults whose slips, made to the schematic alone, no longer reach the drawn and extracted netlist that the rows simulate: clamp_standard_nmos, which LVS catches in both drawn stages, and rff_length, which the f3db_shift row catches as rff_length_shift, while the same slip made to the schematic and the layout script together is rff_length_drawn and is caught by the model_f3db_trimmed row. The third is the hard macro itself, which is not built yet.
 
-## Stage1 layout
+## Layout
 
-Stage1 (OA1, its CMFB, the C1 array with its trim switches and clamp, and the RFB pair) is drawn by layout/stage1.tcl in batch Magic from the kit's device generators, and `make layout` writes build/layout/stage1.gds. It is 4.86e5 um^2, clean in the kit's KLayout deck and in Magic's full rules, and matched by netgen (`signoff run signoff/stage1.toml`).
+The analog core is drawn block by block in batch Magic from the kit's device generators. Each block is one Magic Tcl script in layout/, whose main procedure draws one cell and returns its size and port boxes. The stage scripts place the blocks and join their ports with straight wires at coordinates they choose, through a channel of met3 trunks between the capacitor array and the op amp. `make layout` writes build/layout/stage1.gds, stage2.gds and bias.gds. Each is clean in the kit's KLayout deck and in Magic's full rules, matched by netgen, and extracted by its own configuration (`signoff run signoff/stage1.toml`, `stage2.toml`, `bias.toml`), and every row of signoff/siklo.toml simulates the three extractions together.
+
+| Cell | Script | Blocks | Size (um) | Area (um^2) |
+|---|---|---|---|---|
+| stage1 | stage1.tcl | array.tcl (C1 banks, trim switches, clamp), ota.tcl (OA1 and its CMFB), resistors.tcl (RFB) | 570 x 313 | 1.78e5 |
+| stage2 | stage2.tcl | array.tcl (C2 banks, trim switches, clamp), ota.tcl (OA2 and its CMFB), resistors.tcl (RFF, R1) | 570 x 313 | 1.78e5 |
+| bias | bias.tcl | mirrors, cascode bias, VCM divider, power-down switches | 59 x 89 | 5.3e3 |
+
+The areas are signoff's figures from the runs of those configurations, and each stage holds a goal of at most 2.2e5 um^2.
 
 ![stage1 layout](doc/stage1_layout.png)
 
-- The two C1 banks are one array of 13 x 9 unit MIMs: 66 active units in a 7 x 11 core with 11 inner dummies and a ring of dummies. Every group of each bank (19 fixed, 2, 4 and 8 switched) has its centroid on the centre unit. The map is written in the script.
-- Top plates run on met4 in the channels between rows, with a VSS shield between every pair of tracks. Bottom plates reach their met2 straps in the same channels, so no strap passes under a plate of the other bank.
-- OA1's native pair is common-centroid (ABBA per finger, dummies at both ends) in one thick-oxide ring. Its sources, sinks and output devices alternate per drain stripe, and its cascodes are ABBA in two-finger pieces.
-- The CMFB's sense segments are interdigitated PNNPPNNP between dummies, and the RFB pair is one row, dummy P1 N1 N2 P2 dummy.
+![stage2 layout](doc/stage2_layout.png)
+
+- The two banks of each stage are one array of 13 x 9 unit MIMs: 66 active units in a 7 x 11 core with 11 inner dummies and a ring of dummies. Every group of each bank (19 fixed, 2, 4 and 8 switched) has its centroid on the centre unit. Units sit on a 28.1 um pitch, the least at which capm.11 holds between units of different bottom plates, and each channel is only as tall as its tracks.
+- Top-plate stubs reach met4 tracks in the channels, and the verticals run on met3 interleaved INP INN 2P 2N 1P 1N 0P 0N between VSS shields, so each P/N pair has the same length. A VSS met5 lid covers the channels and the verticals. No digital line runs under a top-plate track. doc/capacitance.md gives the extracted P/N capacitances before and after.
+- Every guard ring and tie reaches its rail on metal, the op amp's row ties are contacted along each row, and a tie ring surrounds the op amp.
+- The native input pair is common-centroid (ABBA per finger, dummies at both ends) in one thick-oxide ring. Sources, sinks and output devices alternate per drain stripe, and the cascodes are ABBA in two-finger pieces. The CMFB's sense segments are interdigitated PNNPPNNP between dummies, and its bypass MIMs have their bottom plate on the sensed output.
+- Each resistor pair is one row, dummy P1 N1 N2 P2 dummy.
+- In the bias block the reference and the four output sinks share one 24-finger row with dummies, placed symmetrically about its centre, with their cascodes in the row above. The VCM divider's units are interleaved in one row between dummies. Its halves' centroids lie 0.5 and 0.4 unit either side of the row's centre, so the divider is interleaved but not exactly common-centroid.
+
+![bias layout](doc/bias_layout.png)
 
 ## Set-up
 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
 
-- `make` builds the sequencer for d_cosim and its gate-level netlist, draws stage1 into build/layout/stage1.gds, runs every bench at the typical corner and writes the results table to build/results.md.
-- `make check` runs what CI runs: the build, the tests, the pending list, `signoff run signoff/siklo.toml` and `signoff run signoff/stage1.toml`.
+- `make` builds the sequencer for d_cosim and its gate-level netlist, draws stage1, stage2 and the bias block into build/layout/, runs every bench at the typical corner and writes the results table to build/results.md.
+- `make check` runs what CI runs: the build, the tests, the pending list, and `signoff run` on signoff/siklo.toml, stage1.toml, stage2.toml and bias.toml.
 - `make crossings`, `make montecarlo` and `make model-speed` run the records that CI does not, and write doc/crossings.md, doc/montecarlo.md and doc/model_speed.md with their commands. `make model-parameters` runs the model bench at every corner and writes model/parameters/.
-- `make curves` draws the datasheet's curves with benches/plots.py in a venv of its own with matplotlib, and `make plot` draws doc/stage1_layout.png from the GDS with layout/plot.py.
+- `make curves` draws the datasheet's curves with benches/plots.py in a venv of its own with matplotlib, and `make plot` draws the labelled layout pictures in doc/ from the GDS with layout/plot.py.
 
 ## Pins
 
@@ -92,8 +108,8 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, Ope
 | rtl/ | the sequencer and its d_cosim wrapper |
 | model/ | the real-number SystemVerilog model of the macro, its pole-residue sections, and its parameter files for tt, slow and fast (generated by `make model-parameters`) |
 | flow/ | the Yosys script and the converter that write the gate-level sequencer over the kit's cell netlists, and the sequencer's OpenROAD flow (flow/seqflow) |
-| layout/ | the Magic Tcl script that draws stage1 from the kit's device generators, and the PNG plotter |
+| layout/ | the Magic Tcl scripts that draw the blocks from the kit's device generators and assemble stage1 and stage2, the driver that writes each GDS, the PNG plotter and the P/N capacitance reader |
 | benches/ | ngspice decks, the trim search, the model bench and its testbenches, the sequencer's testbench and flow script, the bench fixtures, the curves and the records outside CI |
 | measure/ | THD, -3 dB frequency, settling, vector-fitting and step-response measurements, with tests in tests/ |
-| signoff/ | the configurations of the macro (siklo) and of the drawn stage1, the copies of the locked limits and the pending list |
+| signoff/ | the configurations of the macro (siklo) and of the drawn stage1, stage2 and bias block, the copies of the locked limits, the limits of stage2 and bias, and the pending list |
 | doc/ | datasheet, design review, design failures, the records outside CI, the curves and layout picture, and the values of the last sign-off run |

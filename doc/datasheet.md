@@ -4,7 +4,7 @@ SIKLO is a reconstruction filter for the transmit DAC of a narrowband radio SoC 
 
 The macro is powered down between bursts. When EN rises, a small sequencer turns the bias on while transmission gates short C1 and C2, so both op amps settle as followers with no integrator state. The sequencer then releases the clamp, and the output settles as the filter's own step response rather than recovering from a rail. READY follows after a fixed count.
 
-The circuit blocks are a cascoded bias with the 0.55 VDD common-mode reference, two folded-cascode Miller op amps with native NMOS input pairs, a resistive-sense CMFB for each, the clamp, and a 3-bit trim that scales C1 and C2 together. The first stage (OA1, its CMFB, the C1 array with its trim switches and clamp, and RFB) is drawn. The second stage and the bias are schematics.
+The circuit blocks are a cascoded bias with the 0.55 VDD common-mode reference, two folded-cascode Miller op amps with native NMOS input pairs, a resistive-sense CMFB for each, the clamp, and a 3-bit trim that scales C1 and C2 together. Both stages and the bias block are drawn in Magic from the kit's device generators, and every figure marked E below simulates their extractions.
 
 ## Pins and timing
 
@@ -37,9 +37,9 @@ The sequencer's states are OFF (bias off, clamp closed), BIAS (bias on, clamp cl
 
 ## Results
 
-Unless another run is named, every figure below comes from `signoff run signoff/siklo.toml` on this tree, whose values are in doc/values.csv. Its verdict was SIGNOFF OPEN, because one planted fault (clamp_standard_nmos) is a listed miss, and every row was met. The source column says what was simulated:
+Unless another run is named, every figure below comes from `signoff run signoff/siklo.toml` on this tree, whose values are in doc/values.csv. Its verdict was SIGNOFF OPEN, because two planted faults (clamp_standard_nmos and rff_length) are listed misses, and every row was met. The source column says what was simulated:
 
-- E: the drawn stage1 as its extraction (capacitance only), with stage2, bias and the sequencer's kit cells as schematics with estimated wire loads. signoff's own tables label these figures "schematic", because part of the netlist is.
+- E: the drawn stage1, stage2 and bias block as their extractions (capacitance only), with the sequencer's kit cells as schematics. signoff's own tables label the figures of benches that include the sequencer's cells "schematic" and the others "configured".
 - M: the real-number model of model/siklo.sv, with parameters measured by the model bench at the same corner on the E netlist.
 - L: the sequencer routed by the kit's OpenROAD flow, timed on its extracted parasitics.
 
@@ -47,24 +47,27 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Burst amplitude after READY, 200 kHz full scale | 0.95 to 1.05 at tt, 0.80 to 1.20 | 0.884 | 0.999 | 1.101 | Vppd | E |
-| -3 dB frequency, trimmed at 27 C and 1.8 V, held over -40 to 85 C and 1.62 to 1.98 V | 0.9 to 1.1 | 0.968 | 1.002 at 27 C and 1.8 V (0.970 to 1.028 held) | 1.069 | MHz | E |
-| THD, 100 kHz at 1.00 Vppd | at most -60 (stretch -66) | -95.0 | -93.3 | -90.6 | dBc | E |
-| Output noise, 10 kHz to 1 MHz, worst trim code | at most 60 (stretch 45) | 29.9 | 32.8 | 33.8 | uVrms | E |
-| Output offset, 3 sigma of 30 mismatch samples at tt | within 15 | -8.0 | | 9.0 | mV | E |
-| Wake-up, clamp release to 1 %, half-scale DC | at most 5 | 0.84 | 1.07 | 1.31 | us | E |
-| Power-down current, CLK running, fast at 85 C | at most 2 | 0.002 | 0.006 | 0.62 | uA | E |
-| Power-down current with the DAC left on | at most 2 | 0.002 | 0.006 | 0.62 | uA | E |
+| Burst amplitude after READY, 200 kHz full scale | 0.95 to 1.05 at tt, 0.80 to 1.20 | 0.884 | 0.999 | 1.102 | Vppd | E |
+| -3 dB frequency, trimmed at 27 C and 1.8 V, held over -40 to 85 C and 1.62 to 1.98 V | 0.9 to 1.1 | 0.968 | 1.002 at 27 C and 1.8 V (0.971 to 1.029 held) | 1.069 | MHz | E |
+| Shift of f3db, extracted core against its schematic at 27 C and 1.8 V, codes 0 and 7 | within 1.5 | -1.11 | -0.93 and -1.01 | -0.89 | % | E |
+| THD, 100 kHz at 1.00 Vppd | at most -60 (stretch -66) | -94.2 | -92.7 | -90.2 | dBc | E |
+| Output noise, 10 kHz to 1 MHz, worst trim code | at most 60 (stretch 45) | 30.1 | 32.9 | 33.9 | uVrms | E |
+| Output offset, 3 sigma of 30 mismatch samples at tt | within 15 | -9.1 | | 9.2 | mV | E |
+| Wake-up, clamp release to 1 %, half-scale DC | at most 5 | 0.84 | 1.07 | 1.32 | us | E |
+| Power-down current, CLK running, fast at 85 C | at most 2 | 0.003 | 0.007 | 0.62 | uA | E |
+| Power-down current with the DAC left on | at most 2 | 0.003 | 0.007 | 0.62 | uA | E |
 | Active power, full-scale tone | at most 5 | | 3.38 | | mW | E |
-| Phase margin, OA1 and OA2 differential loops | at least 60 | 80 | 93 / 85 | 95 | deg | E |
-| Phase margin, OA1 and OA2 common-mode loops | at least 45 | 54 | 70 / 65 | 86 | deg | E |
-| Phase margin of OA1 in the drawn stage1 (`signoff run signoff/stage1.toml`) | at least 60 | 84 | 93 | 95 | deg | E |
+| Phase margin, OA1 and OA2 differential loops | at least 60 | 82 | 92 / 95 | 102 | deg | E |
+| Phase margin, OA1 and OA2 common-mode loops | at least 45 | 56 | 70 / 69 | 86 | deg | E |
+| Phase margin of OA1 in the drawn stage1 (`signoff run signoff/stage1.toml`) | at least 60 | 83 | 92 | 94 | deg | E |
+| Phase margin of OA2 in the drawn stage2 (`signoff run signoff/stage2.toml`) | at least 60 | 87 | 95 | 102 | deg | E |
+| Bias outputs against the current into IREF (`signoff run signoff/bias.toml`) | within 5 | 0.003 | 0.003 | 0.08 | % | E |
 | Supply current at release after a supply ramp | at least 95 | 100.2 | 100.2 | 100.2 | % | E |
-| Output CM error at release after a supply ramp | at most 50 | 7.7 | 7.7 | 33.9 | mV | E |
+| Output CM error at release after a supply ramp | at most 50 | 6.0 | 6.0 | 34.0 | mV | E |
 | Smallest tail voltage of any pair | at least 0.2 | 0.50 | 0.66 | 0.82 | V | E |
-| Charge left on C1 or C2 at the end of BIAS | at most 100 | 16 | 21 | 25 | mV | E |
-| Model -3 dB frequency against the transistors, same corner and code | at most 3 | 0.05 | 0.43 | 0.76 | % | M and E |
-| Model -3 dB frequency at the picked trim code | 0.9 to 1.1 | 0.975 | 1.006 | 1.069 | MHz | M |
+| Charge left on C1 or C2 at the end of BIAS | at most 100 | 16 | 21 | 24 | mV | E |
+| Model -3 dB frequency against the transistors, same corner and code | at most 3 | 0.06 | 0.46 | 0.79 | % | M and E |
+| Model -3 dB frequency at the picked trim code | 0.9 to 1.1 | 0.976 | 1.007 | 1.070 | MHz | M |
 | Sequencer bench failures | 0 | | 0 | | | M |
 | Unknown outputs after the Icarus reset test | 0 | | 0 | | | M |
 | Routing and DRC violations of the routed sequencer | 0 | | 0 | | | L |
@@ -78,26 +81,26 @@ The trim row picks, for each process corner, the code whose -3 dB frequency at 2
 
 | Code | tt, E | tt, M | slow at 27 C, 1.8 V, E | slow at -40 C, 1.62 V, M | fast at 27 C, 1.8 V, E | fast at 85 C, 1.98 V, M |
 |---|---|---|---|---|---|---|
-| 0 | 1.328 | 1.328 | 1.041 | 1.069 | 1.759 | 1.707 |
-| 1 | 1.198 | 1.200 | 0.939 | 0.967 | 1.587 | 1.543 |
-| 2 | 1.090 | 1.094 | 0.855 | 0.882 | 1.443 | 1.405 |
-| 3 | 1.002 | 1.006 | 0.786 | 0.811 | 1.325 | 1.292 |
-| 4 | 0.925 | 0.931 | 0.726 | 0.750 | 1.224 | 1.195 |
-| 5 | 0.861 | 0.866 | 0.676 | 0.698 | 1.139 | 1.111 |
-| 6 | 0.805 | 0.810 | 0.632 | 0.653 | 1.065 | 1.039 |
-| 7 | 0.756 | 0.760 | 0.593 | 0.613 | 1.000 | 0.975 |
+| 0 | 1.329 | 1.329 | 1.041 | 1.070 | 1.761 | 1.709 |
+| 1 | 1.198 | 1.201 | 0.940 | 0.967 | 1.588 | 1.544 |
+| 2 | 1.091 | 1.095 | 0.856 | 0.882 | 1.444 | 1.408 |
+| 3 | 1.002 | 1.007 | 0.786 | 0.811 | 1.327 | 1.293 |
+| 4 | 0.926 | 0.931 | 0.727 | 0.751 | 1.225 | 1.196 |
+| 5 | 0.861 | 0.867 | 0.676 | 0.698 | 1.140 | 1.112 |
+| 6 | 0.805 | 0.810 | 0.632 | 0.653 | 1.065 | 1.040 |
+| 7 | 0.756 | 0.761 | 0.594 | 0.613 | 1.000 | 0.976 |
 
 All figures are in MHz. At slow and fast the model's column differs from the transistors' because it is taken at the corner's temperature, where res_high_po has moved by its temperature coefficient.
 
 ## DAC images
 
-A tone at f0 leaves the 16 MS/s DAC with images near 16 MHz and 32 MHz. The table gives the filter's attenuation there, relative to its DC transimpedance, at the picked code, for the model and for the transistors' AC (model bench). Both lie above the ideal second-order 48.2 dB and 60.2 dB, because the op amps' gain falls there, and the model follows the transistors within 0.1 dB at 16 MHz and 0.45 dB at 32 MHz. The DAC's own sinc response comes on top.
+A tone at f0 leaves the 16 MS/s DAC with images near 16 MHz and 32 MHz. The table gives the filter's attenuation there, relative to its DC transimpedance, at the picked code, for the model and for the transistors' AC (model bench). Both lie below the ideal second-order 48.2 dB and 60.2 dB, because the op amps' gain falls there, and the model follows the transistors within 0.1 dB at 16 MHz and 0.4 dB at 32 MHz. The DAC's own sinc response comes on top.
 
 | Corner | 16 MHz, M | 16 MHz, E | 32 MHz, M | 32 MHz, E |
 |---|---|---|---|---|
-| tt, code 3 | 45.9 | 45.8 | 53.8 | 53.4 |
-| slow, code 0 | 45.9 | 45.8 | 55.0 | 54.9 |
-| fast, code 7 | 45.4 | 45.3 | 52.3 | 51.8 |
+| tt, code 3 | 46.1 | 46.0 | 54.3 | 54.0 |
+| slow, code 0 | 46.2 | 46.2 | 55.7 | 55.6 |
+| fast, code 7 | 45.5 | 45.5 | 52.6 | 52.2 |
 
 All figures are attenuations in dB.
 
@@ -135,9 +138,13 @@ The curves come from `make curves`, which runs the trim, tone, wakeup and noise 
 
 ngspice's devices are silent in a transient analysis, so the noise figures come from .noise on the filter in its static state, and the switching of the clock and the trim does not enter them.
 
-The stage1 layout (`make plot`) is below. The C1 array of 13 x 9 unit MIMs is on the left, with its trim switches and clamp at its edge. To its right is OA1, with the CMFB and the RFB pair above it. The schematic is circuits/stage1.spice.
+The layouts (`make plot`, from the GDS that `make layout` writes) are below. In each stage the capacitor array of 13 x 9 unit MIMs is on the left, with its trim switches and clamp at its right edge. A channel of met3 trunks separates it from the op amp, which has its CMFB above it and the resistor pairs above that (RFB in stage1, RFF and R1 in stage2). Each stage is 570 x 313 um and the bias block 59 x 89 um.
 
 ![Stage1 layout](stage1_layout.png)
+
+![Stage2 layout](stage2_layout.png)
+
+![Bias block layout](bias_layout.png)
 
 Its schematic, which LVS compares with the layout, is the subcircuit below (circuits/stage1.spice, without its comments). XOA is OA1, XCM its CMFB, XC1P and XC1N the two C1 banks, XCL the clamp, and the four resistors the RFB pair.
 

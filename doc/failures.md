@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the first cut was built, with its cause and the fix. Every figure is from a schematic simulation. Where an entry names the design deck, that was a working deck with the op amps, their CMFB and plain R and C in place of the kit's passives, run once per corner with `signoff sim` and not kept. The block decks of the clamp were kept outside the repository too.
+Each entry is a failure met while the design was built, with its cause and the fix. Figures are from schematic simulations unless an entry names an extraction. Where an entry names the design deck, that was a working deck with the op amps, their CMFB and plain R and C in place of the kit's passives, run once per corner with `signoff sim` and not kept. The block decks of the clamp were kept outside the repository too.
 
 ## CMFB error amplifier with no drain voltage
 
@@ -114,4 +114,14 @@ The plan gave 27.4 um between units of different bottom plates, from the generat
 
 ## MIM capacitance in Magic's extraction
 
-Magic's sky130 extraction counts the met4 over a unit's met3 bottom plate as capacitance between the plates, although the MIM's top plate lies between them (84 aF/um^2 in the kit's tech file, 13.8 fF for a unit with its 20 % contact strip). This is a property of the extraction and not of the silicon. The extracted C1 and C2 therefore read about 1 % high, and f3db about 1 % low, against silicon. The trim pick at 27 C and 1.8 V absorbs it. The trim bench prints the shift between the schematic and the extracted core, -0.92 % at code 0 and -1.01 % at code 7 at tt (`signoff sim signoff/siklo.toml trim --corner tt`, with stage1, stage2 and bias extracted).
+Magic's sky130 extraction counts the met4 over a unit's met3 bottom plate as capacitance between the plates, although the MIM's top plate lies between them (84 aF/um^2 in the kit's tech file, 13.8 fF for a unit with its 20 % contact strip). This is a property of the extraction and not of the silicon. The extracted C1 and C2 therefore read about 1 % high, and f3db about 1 % low, against silicon. The trim pick at 27 C and 1.8 V absorbs it. The trim bench prints the shift between the schematic and the extracted core: -0.93 and -1.01 % at codes 0 and 7 at tt, -0.89 and -0.93 % at slow and -1.07 and -1.11 % at fast (`signoff run signoff/siklo.toml`, with stage1, stage2 and bias extracted).
+
+## OA2's margins with stage2 drawn
+
+With stage2 extracted and OA2 still on its 620 Ohm zero resistor (res_high_po w = 1.41, l = 1.5), the loops bench gave OA2's differential loop 69.6 deg and its common-mode loop 45.3 deg at the fast corner, against 80 and 54 deg on the schematic (`signoff run signoff/siklo.toml`, every block extracted). The outputs carry about 700 fF each to VSS in the drawn array, where the schematic's estimate was 400 fF, and the op amp's own wiring adds more. The CM row's limit is 45 deg, so the margin left was a third of a degree.
+
+OA2 now takes OA1's zero resistor, w = 0.69, l = 1.9 (about 1.4 kOhm), which puts the zero near 90 MHz. At the fast corner the differential loop went to 86.5 deg and the common-mode loop to 55.7 deg (`signoff sim signoff/siklo.toml loops --corner fast`, extracted).
+
+## Circuit faults after stage2 was drawn
+
+The planted fault rff_length writes the four RFF segments at l = 26.06 um in circuits/stage2.spice. With stage2 drawn, every row of signoff/siklo.toml simulates stage2's extraction, whose resistors come from the layout script, and LVS does not compare resistor bodies. The slip reached no simulated netlist, and model_f3db_trimmed stayed met (`signoff run signoff/siklo.toml`, faults check). It stays in signoff/siklo.toml as a listed miss. Two entries now cover what it aimed at. A resistor drawn unlike its schematic moves f3db between the extracted core and its schematic, which the trim bench already printed, so the project row f3db_shift holds that shift within 1.5 % at codes 0 and 7, and the same patch is planted against it as rff_length_shift. The slip as a designer would make it in a drawn block, in the schematic and in layout/stage2.tcl together, is planted as rff_length_drawn against model_f3db_trimmed.
