@@ -134,7 +134,7 @@ def speed():
     verilator_build, _ = timed(build_command, model_folder, "burst_verilator_build.log")
     verilator_seconds, verilator_log = timed(["obj_dir/model_burst"], model_folder, "burst_verilator.log")
 
-    rows = [("ngspice, transistors (extracted stage1, schematic stage2 and bias)", spice_seconds, None, spice_log),
+    rows = [("ngspice, transistors (extracted stage1, stage2 and bias)", spice_seconds, None, spice_log),
             ("Icarus, real-number model with tt parameters", icarus_seconds, icarus_build, icarus_log),
             ("Verilator, real-number model with tt parameters", verilator_seconds, verilator_build, verilator_log)]
     text = ["# Model speed", "",

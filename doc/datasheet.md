@@ -114,14 +114,14 @@ The model reads its parameters from a text file named by its PARAMETERS paramete
 
 Note that an event-driven simulation resets the sequencer only on a falling edge of EN or RST_N. A testbench that holds either low from time zero leaves the flops unknown, and READY never rises. Start EN and RST_N high and drive them low after 1 ns, as the model's own testbenches do. The model prints a warning when EN rises with the sequencer unknown.
 
-The same 100 us burst ran in 132 s in ngspice on the transistors, in 12.4 s on the model in Icarus and in 0.12 s in Verilator, with READY within 2 ns of the transistors and the amplitude within 0.3 mV (`make model-speed`, doc/model_speed.md).
+The same 100 us burst ran in 321 s in ngspice on the transistors with every block extracted, in 16.3 s on the model in Icarus and in 0.20 s in Verilator, with READY within 2 ns of the transistors and the amplitude within 0.2 mV (`make model-speed`, doc/model_speed.md).
 
 ## Records
 
 These runs are outside CI. Each is recorded with its command and on the E netlist.
 
-- Corner crossings (doc/crossings.md, `make crossings`): every bench at ss and ff against supply and temperature with their own passives, and with the passives crossed against the transistors. Every row is met at every crossing, with the noise at 39.3 uV worst.
-- Monte Carlo (doc/montecarlo.md, `make montecarlo`): with 300 mismatch samples at each corner the offset's 3-sigma band is at worst -8.4 to 8.7 mV (slow). 30 samples of the tone bench at tt give THD from -95.4 to -90.5 dBc.
+- Corner crossings (doc/crossings.md, `make crossings`): every bench at ss and ff against supply and temperature with their own passives, and with the passives crossed against the transistors. Every row is met at every crossing, with the noise at 39.5 uV, THD at -88.3 dBc and release to 1 % at 1.42 us worst.
+- Monte Carlo (doc/montecarlo.md, `make montecarlo`): with 300 mismatch samples at each corner the offset's 3-sigma band is at worst -7.6 to 8.6 mV (slow). 30 samples of the tone bench at tt give THD from -95.0 to -90.8 dBc.
 - Model speed (doc/model_speed.md, `make model-speed`).
 
 ## Curves

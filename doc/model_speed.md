@@ -4,6 +4,6 @@ The burst bench's stimulus (half-scale DC until READY, then a full-scale 200 kHz
 
 | Simulator | Run (s) | Build (s) | Ratio to ngspice | ready_us | vout_vppd |
 |---|---|---|---|---|---|
-| ngspice, transistors (extracted stage1, schematic stage2 and bias) | 131.92 |  | 1.0 | 7.0392 | 0.9991 |
-| Icarus, real-number model with tt parameters | 12.41 | 0.1 | 10.6 | 7.0377 | 0.9994 |
-| Verilator, real-number model with tt parameters | 0.12 | 9.4 | 1064.9 | 7.0377 | 0.9994 |
+| ngspice, transistors (extracted stage1, stage2 and bias) | 321.02 |  | 1.0 | 7.0392 | 0.9997 |
+| Icarus, real-number model with tt parameters | 16.31 | 0.1 | 19.7 | 7.0377 | 0.9999 |
+| Verilator, real-number model with tt parameters | 0.20 | 12.4 | 1608.3 | 7.0377 | 0.9999 |
