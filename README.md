@@ -50,7 +50,7 @@ Every figure below comes from `signoff run signoff/siklo.toml` on this tree, wit
 
 The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus, and from the kit's OpenROAD flow, which times the routed sequencer on its extracted parasitics. Each runs once, without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
 
-The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. The three were run again with every block extracted. Every crossing meets every row, with THD at worst -88.3 dBc, noise 39.5 uVrms and release to 1 % in 1.42 us. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -7.6 to 8.6 mV (slow), and 30 samples of the tone bench at tt give THD from -95.0 to -90.8 dBc, with HD2 at most -116.2 dBc. signoff/pending, which CI prints, holds three items. Two are planted circuit faults whose slips, made to the schematic alone, no longer reach the drawn and extracted netlist that the rows simulate: clamp_standard_nmos, which LVS catches in both drawn stages, and rff_length, which the f3db_shift row catches as rff_length_shift, while the same slip made to the schematic and the layout script together is rff_length_drawn and is caught by the model_f3db_trimmed row. The third is the hard macro itself, which is not built yet.
+The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. The three were run again with every block extracted. Every crossing meets every row, with THD at worst -88.3 dBc, noise 39.5 uVrms and release to 1 % in 1.42 us. With 300 mismatch samples at each corner the offset's 3-sigma band is at worst -7.6 to 8.6 mV (slow), and 30 samples of the tone bench at tt give THD from -95.0 to -90.8 dBc, with HD2 at most -116.2 dBc. signoff/pending, which CI prints, holds three items. Two are planted circuit faults made to the schematic alone, which the rows on the drawn and extracted netlist no longer catch: clamp_standard_nmos, which LVS catches in both drawn stages, and rff_length, which the f3db_shift row catches as rff_length_shift, while the same slip made to the schematic and the layout script together is rff_length_drawn and is caught by the model_f3db_trimmed row. The third is the hard macro itself, which is not built yet.
 
 ## Layout
 

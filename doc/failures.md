@@ -124,4 +124,6 @@ OA2 now takes OA1's zero resistor, w = 0.69, l = 1.9 (about 1.4 kOhm), which put
 
 ## Circuit faults after stage2 was drawn
 
+The planted fault clamp_standard_nmos now makes both drawn clamps unlike their schematic. Their extractions then keep Magic's own net names, the clampres deck stops on an .ic of xcore.xs2.bp, and signoff counts the error as no catch (`signoff run signoff/siklo.toml`, faults check). It stays a listed miss, and LVS catches the same patch in signoff/stage1.toml and signoff/stage2.toml.
+
 The planted fault rff_length writes the four RFF segments at l = 26.06 um in circuits/stage2.spice. With stage2 drawn, every row of signoff/siklo.toml simulates stage2's extraction, whose resistors come from the layout script, and LVS does not compare resistor bodies. The slip reached no simulated netlist, and model_f3db_trimmed stayed met (`signoff run signoff/siklo.toml`, faults check). It stays in signoff/siklo.toml as a listed miss. Two entries now cover what it aimed at. A resistor drawn unlike its schematic moves f3db between the extracted core and its schematic, which the trim bench already printed, so the project row f3db_shift holds that shift within 1.5 % at codes 0 and 7, and the same patch is planted against it as rff_length_shift. The slip as a designer would make it in a drawn block, in the schematic and in layout/stage2.tcl together, is planted as rff_length_drawn against model_f3db_trimmed.
