@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had no part in it, as recorded in the SIKLO design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are from the sign-off run whose values are in doc/values.csv, with the drawn stage1 extracted and stage2 and bias as schematics, unless another run is named.
+The plan was reviewed before any design work by readers who had no part in it, as recorded in the SIKLO design review. They worked concrete cases by hand against the kit's model files and Liberty data and ran no simulation. A second reading of the plan added two cases on the clamp and on the reference. Every finding below was taken into the design, and none eased a limit of the specification. Figures in the failing-case column are the reviewers' hand calculations. Figures in the last two columns are from `signoff run signoff/siklo.toml` at commit 0606285, with the drawn stage1 extracted and stage2 and bias as schematics, unless another run is named. doc/values.csv now holds the run with every block extracted.
 
 Findings
 --------
@@ -80,7 +80,7 @@ Findings
 Review of the first circuit
 ---------------------------
 
-The built first circuit was reviewed once every transistor row held on the schematic at the three corners. Figures in the failing-case column are the review's own runs. Figures in the last two columns are from `signoff run signoff/siklo.toml` on this tree, with stage1 extracted, unless another run is named.
+The built first circuit was reviewed once every transistor row held on the schematic at the three corners. Figures in the failing-case column are the review's own runs. Figures in the last two columns are from `signoff run signoff/siklo.toml` at commit 0606285, with stage1 extracted and stage2 and bias as schematics, unless another run is named.
 
 .. list-table::
    :header-rows: 1
