@@ -7,13 +7,14 @@ PYTHON_EXE ?= python3
 
 BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model seqtest seqflow
 CONFIG := signoff/siklo.toml
-DRAWN_CONFIGS := signoff/stage1.toml signoff/stage2.toml signoff/bias.toml
+DRAWN_CONFIGS := signoff/stage1.toml signoff/stage2.toml signoff/bias.toml signoff/siklo_macro.toml
+ROUTED := $(SEQ)/orfs/results/sky130hd/sequencer/base
 
-.PHONY: all build seq gl layout plot curves results test check crossings montecarlo model-speed model-parameters clean
+.PHONY: all build seq gl routed layout plot curves results test antenna check crossings montecarlo model-speed model-parameters clean
 
 all: results
 
-build: seq gl layout
+build: seq gl routed layout
 
 seq: $(SEQ)/sequencer_cosim.so
 
@@ -40,13 +41,37 @@ $(SEQ)/sequencer_gl.spice: rtl/sequencer.sv flow/synth.ys flow/gl2spice.py
 	python3 flow/gl2spice.py $(SEQ)/sequencer_gl.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --name sequencer_gl
 
+# ROUTED SEQUENCER
+# The kit's flow on the RTL, as the seqflow bench runs it, for the macro's GDS and netlist.
+routed: $(SEQ)/sequencer_routed.spice
+
+$(ROUTED)/6_final.gds $(ROUTED)/6_final.v &: rtl/sequencer.sv $(wildcard flow/seqflow/*)
+	rm -rf $(SEQ)/orfs
+	mkdir -p $(SEQ)/orfs
+	cd $(SEQ)/orfs && $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/flow/seqflow/config.mk \
+		WORK_HOME=$(CURDIR)/$(SEQ)/orfs NUM_CORES=1 finish > flow.log 2>&1 \
+		|| { tail -n 20 $(SEQ)/orfs/flow.log; echo "routed: the flow failed"; exit 1; }
+
+$(SEQ)/sequencer_routed.spice: $(ROUTED)/6_final.v flow/routed.ys flow/gl2spice.py
+	ln -sf $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(SEQ)/cells.lib
+	yosys -q -l $(SEQ)/routed.log -s flow/routed.ys
+	python3 flow/gl2spice.py $(SEQ)/sequencer_routed.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
+		--top sequencer --name sequencer_routed
+
 # LAYOUT
 # Magic in batch exits 0 whatever the script did, so the GDS itself is the test.
-DRAWN := stage1 stage2 bias
+DRAWN := stage1 stage2 bias siklo_macro
 
 layout: $(DRAWN:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/%.gds: $(wildcard layout/*.tcl)
+$(LAYOUT)/siklo_macro.gds: $(filter-out layout/antenna.tcl,$(wildcard layout/*.tcl)) $(ROUTED)/6_final.gds
+	rm -f $@ $(LAYOUT)/siklo_macro.lef
+	mkdir -p $(LAYOUT)
+	cd $(LAYOUT) && CELL=siklo_macro LEF=1 SEQUENCER_GDS=$(CURDIR)/$(ROUTED)/6_final.gds \
+		magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl < /dev/null > siklo_macro.log 2>&1
+	@test -s $@ -a -s $(LAYOUT)/siklo_macro.lef || { tail -n 20 $(LAYOUT)/siklo_macro.log; echo "layout: no $@ or LEF"; exit 1; }
+
+$(LAYOUT)/%.gds: $(filter-out layout/antenna.tcl,$(wildcard layout/*.tcl))
 	rm -f $@
 	mkdir -p $(LAYOUT)
 	cd $(LAYOUT) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl < /dev/null > $*.log 2>&1
@@ -64,6 +89,9 @@ plot: $(DRAWN:%=$(LAYOUT)/%.gds)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/bias.gds doc/bias_layout.png --title "SIKLO bias block layout" \
 		--source "$(LAYOUT)/bias.gds, drawn by layout/bias.tcl" \
 		--rows switches "mirror row" "cascode row" "PMOS row" "VCM divider"
+	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/siklo_macro.gds doc/siklo_macro_layout.png --width 1200 \
+		--title "SIKLO hard macro layout" --source "$(LAYOUT)/siklo_macro.gds, drawn by layout/macro.tcl" \
+		--block "stage1=stage1" --block "stage2=stage2" --block "bias=bias" --block "sequencer=sequencer"
 
 # DATASHEET CURVES
 # CI's venv has no matplotlib, so the curves get a venv of their own; the benches' posts run from
@@ -90,7 +118,7 @@ results: build
 		signoff sim $(CONFIG) $$bench --corner tt || exit 1; \
 		tail -n +3 build/signoff/siklo.sim.$$bench/spec/table.md >> build/results.md; \
 	done
-	@for pair in stage1:stage1loop stage2:loops bias:biascurrents; do \
+	@for pair in stage1:stage1loop stage2:loops bias:biascurrents siklo_macro:macrowake; do \
 		signoff sim signoff/$${pair%%:*}.toml $${pair#*:} --corner tt || exit 1; \
 		tail -n +3 build/signoff/$${pair%%:*}.sim.$${pair#*:}/spec/table.md >> build/results.md; \
 	done
@@ -100,7 +128,16 @@ results: build
 test: build
 	python3 -m pytest -q tests
 
+# Every cell is checked before the target fails, so each count is printed.
+ANTENNA_CELLS := stage1 stage2 bias siklo_macro
+
+antenna: $(ANTENNA_CELLS:%=$(LAYOUT)/%.gds)
+	@status=0; for cell in $(ANTENNA_CELLS); do \
+		python3 layout/antenna.py $(LAYOUT)/$$cell.gds --work build/antenna/$$cell --rcfile $(MAGICRC) || status=1; \
+	done; exit $$status
+
 check: test
+	@$(MAKE) --no-print-directory antenna
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	signoff run $(CONFIG)

@@ -9,11 +9,11 @@ XPORTP inp 0 dac_port
 XPORTN inn 0 dac_port
 
 * BIAS STATE
-* Bias on and clamp closed for the 32 cycles of the sequencer's BIAS state.
+* Bias on and clamp closed for the 16 cycles of the sequencer's BIAS state.
 VDD vdd 0 {vdd}
 XREF iref 0 reference
 VBIAS bias_on 0 {vdd}
-VCLAMP clamp 0 pwl(0 {vdd} 2u {vdd} 2.001u 0)
+VCLAMP clamp 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 0
@@ -28,16 +28,16 @@ XLOAD outp outn 0 load
 .control
 set num_threads=1
 save inp inn outp outn xcore.v1p xcore.v1n xcore.xs2.bp xcore.xs2.bn
-tran 1n 2u 0 5n uic
+tran 1n 1u 0 5n uic
 let c1p = abs(v(inp) - v(xcore.v1n))
 let c1n = abs(v(inn) - v(xcore.v1p))
 let c2p = abs(v(xcore.xs2.bp) - v(outn))
 let c2n = abs(v(xcore.xs2.bn) - v(outp))
 meas tran start_c1 find c1n at=1n
-meas tran left_c1p find c1p at=1.99u
-meas tran left_c1n find c1n at=1.99u
-meas tran left_c2p find c2p at=1.99u
-meas tran left_c2n find c2n at=1.99u
+meas tran left_c1p find c1p at=0.99u
+meas tran left_c1n find c1n at=0.99u
+meas tran left_c2p find c2p at=0.99u
+meas tran left_c2n find c2n at=0.99u
 let left = vector(4)
 let left[0] = left_c1p
 let left[1] = left_c1n

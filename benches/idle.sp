@@ -1,7 +1,7 @@
-SIKLO idle: power-down current with EN low, sequencer at gate level
+SIKLO idle: power-down current with EN low, with the routed sequencer and its clock tree
 .include circuits/siklo_core.spice
 .include benches/include/fixture.spice
-.include build/seq/sequencer_gl.spice
+.include circuits/sequencer_routed.spice
 
 * DAC and reference off
 .param idac=0
@@ -18,10 +18,7 @@ VDD vdd 0 {vdd}
 VRST rst_n 0 pwl(0 0 0.2u 0 0.201u {vdd})
 VEN en 0 0
 VCLK clk 0 pulse(0 {vdd*clock} 0.1u 1n 1n 30.25n 62.5n)
-XSEQ clk en rst_n bias_seq clamp_seq ready_seq vdd 0 sequencer_gl
-XBUFB bias_seq 0 0 vdd vdd bias_on sky130_fd_sc_hd__buf_2
-XBUFC clamp_seq 0 0 vdd vdd clamp sky130_fd_sc_hd__buf_2
-XBUFR ready_seq 0 0 vdd vdd ready sky130_fd_sc_hd__buf_2
+XSEQ bias_on clamp clk en ready rst_n vdd 0 sequencer_routed
 VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 0

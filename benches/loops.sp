@@ -34,14 +34,26 @@ IBREAKN2 0 oa2n dc 0
 XLOAD outp outn 0 load
 
 * MODE AND TRIM
-VCLAMP clamp 0 dc 0
+* The clamp step serves only the settling run. Operating points take the dc value.
+VCLAMP clamp 0 dc 0 pwl(0 0 100n 0 110n {vdd})
 VTRIM0 trim0 0 dc 0
 VTRIM1 trim1 0 dc 0
 VTRIM2 trim2 0 dc 0
 
+* OPERATING POINT GUESSES
+* Newton from the default start does not converge on this circuit. The control section
+* replaces the nominal 0.55 VDD with settled values, one mode at a time, and resets.
+* A guess helps only within a few mV. The settling run starts from the nominal ones, because
+* .if cannot leave them out without breaking the kit's parameters.
+.param guess_outp={0.55*vdd} guess_outn={0.55*vdd} guess_v1p={0.55*vdd} guess_v1n={0.55*vdd}
+.param guess_inp={0.55*vdd} guess_inn={0.55*vdd} guess_vcm={0.55*vdd}
+.nodeset v(outp)={guess_outp} v(outn)={guess_outn} v(v1p)={guess_v1p} v(v1n)={guess_v1n}
+.nodeset v(inp)={guess_inp} v(inn)={guess_inn} v(vcm)={guess_vcm}
+.options keepopinfo noinit
+
 .control
 set num_threads=1
-save v(v1p) v(v1n) v(outp) v(outn) vbreakp1#branch vbreakn1#branch vbreakp2#branch vbreakn2#branch
+save v(v1p) v(v1n) v(outp) v(outn) v(inp) v(inn) v(vcm) vbreakp1#branch vbreakn1#branch vbreakp2#branch vbreakn2#branch
 
 * WORST CASES
 * These live in the constant plot, so every later analysis sees and updates the same vectors.
@@ -59,8 +71,28 @@ let cases_oa1 = 0
 let cases_oa2 = 0
 let cases_cm1 = 0
 let cases_cm2 = 0
+foreach mode filter clamp
+  let cm_out_{$mode}_mv = 0
+  let cm_v1_{$mode}_mv = 0
+  let reads_{$mode} = 0
+end
+
+* SETTLING RUN
+* In clamp mode at the slow corner, gmin and source stepping stall where the outputs leave VDD,
+* and ngspice falls back to a transient that ends some uV off the solution. The filter-mode
+* operating point and the end of a clamp step become the guesses of each mode's ac runs, from
+* which Newton converges at the slow corner. At the other corners gmin stepping completes them.
+tran 10n 1u
+set settling = $curplot
 
 foreach clamped 0 1
+  let point = $clamped * (length({$settling}.time) - 1)
+  foreach node outp outn v1p v1n inp inn vcm
+    let guess = {$settling}.v({$node})[point]
+    alterparam guess_{$node} = $&guess
+  end
+  reset
+
   let level = $clamped * supply
   alter vclamp dc = $&level
   if $clamped = 0
@@ -126,6 +158,30 @@ foreach clamped 0 1
       strcmp same $current_run $voltage_run
       if $same = 0
         set usable = 0
+      end
+
+      * COMMON MODE OF BOTH RUNS
+      * keepopinfo puts each run's operating point, a plot of one point, just before the run.
+      if $usable = 1
+        foreach run $voltage_run $current_run
+          setplot $run
+          setplot previous
+          if length(v(outp)) = 1
+            let out_error = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
+            let v1_error = 1000 * abs((v(v1p) + v(v1n)) / 2 - v(vcm))
+            let worst = cm_out_{$mode}_mv
+            if out_error > worst
+              let cm_out_{$mode}_mv = out_error
+            end
+            let worst = cm_v1_{$mode}_mv
+            if v1_error > worst
+              let cm_v1_{$mode}_mv = v1_error
+            end
+            let count = reads_{$mode}
+            let reads_{$mode} = count + 1
+          end
+        end
+        setplot $current_run
       end
 
       * RETURN RATIO
@@ -206,6 +262,16 @@ foreach name cm1 cm2
     print pm_{$name}_deg ugf_{$name}_mhz
   else
     echo "Error: pm_{$name}_deg is missing a case"
+  end
+end
+
+* Output and first-stage common mode against VCM, largest over the mode's 12 ac runs
+foreach mode filter clamp
+  let count = reads_{$mode}
+  if count = 12
+    print cm_out_{$mode}_mv cm_v1_{$mode}_mv
+  else
+    echo "Error: cm_out_{$mode}_mv is missing a run"
   end
 end
 .endc

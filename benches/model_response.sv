@@ -26,8 +26,8 @@ module model_response #(
   initial begin
     #1 rst_n = 1'b0;
     #100 rst_n = 1'b1;
-    #10000;
-    if (ready !== 1'b1) $fatal(1, "model_response: READY did not rise within 10 us of reset");
+    #5000;
+    if (ready !== 1'b1) $fatal(1, "model_response: READY did not rise within 5 us of reset");
 
     // Samples fall midway between the model's steps, so each one reads a settled step.
     #0.25;

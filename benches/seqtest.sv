@@ -7,8 +7,8 @@ module seqtest;
   localparam realtime Period = 62.5;
   localparam realtime Sample = 0.01;  // after an event, for the flops to settle
   localparam realtime Watchdog = 400_000;
-  localparam int BiasCycles = 32;
-  localparam int SettleCycles = 80;
+  localparam int BiasCycles = 16;
+  localparam int SettleCycles = 40;
   localparam int ReleaseEdge = 2;
   localparam int MessageLimit = 20;
 
@@ -64,7 +64,7 @@ module seqtest;
 
   // The cycle count starts at the rising CLK edge that releases the synchroniser, which is the
   // second rising edge with EN and RST_N both high. BIAS_ON rises there (cycle 0), CLAMP falls at
-  // cycle 32 and READY rises at cycle 112.
+  // cycle 16 and READY rises at cycle 56.
   // EN rising while CLK is high gives the gated clock a runt edge, which may or may not clock the
   // first synchroniser stage, so the release may then come one edge early.
   int edges = 0;  // rising CLK edges with EN and RST_N high since the last reset

@@ -25,14 +25,19 @@ XLOAD outp outn 0 load
 
 .control
 set num_threads=1
-save outp outn clamp ready
-tran 2n 12u 0 10n
+save outp outn clamp ready en
+* The post averages the last 10 % of the record for the final value, so the record runs
+* about 5 us past the release.
+tran 2n 8u 0 10n
 let vd = v(outp) - v(outn)
 meas tran t_release when v(clamp)=0.9 fall=1
 meas tran t_ready when v(ready)=0.9 rise=1
+meas tran t_en when v(en)=0.9 rise=1
+let en_to_ready_us = (t_ready - t_en)*1e6
+echo "en_to_ready_us = $&en_to_ready_us"
 set wr_singlescale
 set wr_vecnames
 let release = v(clamp)
-wrdata wakeup.txt vd release
+wrdata wakeup.txt vd release ready
 .endc
 .end

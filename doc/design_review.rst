@@ -226,8 +226,8 @@ The drawn stage1 was measured against its circuit before the layout by block, an
      - Chip-top marker inside the array
      - Magic's GDS writer adds the low-tap-density marker (81/14) over the top cell's box shrunk by 250 um on every side, which the old 4.86e5 um^2 stage1 had inside its array.
      - Minor
-     - The compact stages are 313 um tall, so the shrunk box is empty and the marker is not written. The macro will need it stripped.
-     - build/layout/stage1.gds, stage2.gds and bias.gds hold no 81/14 shape (read once with KLayout's Python module, not in CI)
+     - The compact stages are 313 um tall and the macro 345 um, so the shrunk box is empty and the marker is not written.
+     - build/layout/stage1.gds, stage2.gds, bias.gds and siklo_macro.gds hold no 81/14 shape (read once with KLayout's Python module, not in CI)
    * - 31
      - Digital lines under top-plate tracks
      - TRIM2 ran under top2n (3.68 fF) and the inverted clamp under top2p (1.65 fF).
@@ -246,3 +246,27 @@ The drawn stage1 was measured against its circuit before the layout by block, an
      - Minor
      - The array is drawn at a pitch of 28.1 um. The generator places the MIM off-centre in its met3, so 28.05 um is the least that holds, not the 27.4 um of the plan.
      - DRC of both stages
+   * - 34
+     - A latch-based clock gate costs power-down current (plan review finding 21)
+     - With EN low and CLK at 16 MHz, at ff and 85 C, a dlclkp_1 pays internal power on every CLK edge with its gate low, about 0.065 pJ a cycle or 0.53 uA, against 6 nA for the and2.
+     - Minor
+     - The sequencer keeps the kit's and2 as its clock gate, and the count holds in READY. The idle bench simulates the routed sequencer with the flow's clock buffers and port buffers.
+     - power_down and power_down_dac_on rows, idle bench on the routed sequencer's netlist (0.62 uA at fast, `signoff run signoff/siklo.toml`)
+   * - 35
+     - EN to READY can pass 4 us (plan review finding 23)
+     - With 2 + BIAS + SETTLE = 64 cycles, an EN rise that just misses a clock edge adds one period: 63 x 62.5 ns plus up to 62.5 ns, setup, clock-to-Q and the output buffer is just over 4.0 us.
+     - Minor
+     - BIAS is 16 cycles (1.0 us, against a clamp residue of 24 mV at slow after it and a bias start-up of about 0.3 us) and SETTLE 40 cycles (2.5 us, 1.76 times the worst release to 1 % of the crossings), so 2 + BIAS + SETTLE = 58 cycles. EN to READY is 3.63 us, and at most 3.69 us plus the output delay when EN's rise misses an edge. The two-flop synchroniser stays.
+     - seqtest (0 failures), the project row ready_settled at every corner (the output within 1 % at READY), and en_to_ready_us printed by the wakeup and macrowake benches (3.54 us, `signoff run signoff/siklo.toml` and `signoff/siklo_macro.toml`)
+   * - 36
+     - Virtual-ground trunks outside the lid
+     - The met5 lid covered the array, while the met3 trunks that carry INP and INN (stage1) and BP and BN (stage2) through the channel to the op amp were bare, 190 to 227 um^2 a net.
+     - Minor
+     - A VSS met5 lid covers each stage's whole channel from its VSS rail to its top edge, tied to the rail by via4.
+     - DRC of both stages, and the extracted figures of doc/capacitance.md, which include the lid
+   * - 37
+     - Virtual grounds with unlike neighbours in the channel
+     - INN ran beside OA1P (12.8 fF) while INP faced OA1N through 1.0 fF, so the totals of INP and INN differed by 1.6 %.
+     - Minor
+     - The channel runs OA1N INP INN OA1P V1N V1P, so each virtual ground has the other one and the amplifier output that drives its own bank beside it (OA2N BP BN OA2P OUTN OUTP in stage2).
+     - doc/capacitance.md: INP to OA1N 13.1 fF and INN to OA1P 12.9 fF, totals 1.17 % apart in stage1 and 0.99 % in stage2

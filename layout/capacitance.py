@@ -1,4 +1,4 @@
-"""Capacitance to ground of P/N net pairs in an extracted flat netlist."""
+"""Capacitance to ground and in total of P/N net pairs in an extracted flat netlist."""
 
 import argparse
 import sys
@@ -25,8 +25,9 @@ def read_lines(path):
     return lines
 
 
-def ground_capacitance(path, ground):
+def capacitance(path, ground):
     to_ground = defaultdict(float)
+    total = defaultdict(float)
     for number, line in read_lines(path):
         if line[:1] not in ("C", "c"):
             continue
@@ -40,11 +41,13 @@ def ground_capacitance(path, ground):
 
         # SPICE names are case-insensitive, and Magic writes the schematic's BP as bp
         first, second = fields[1].lower(), fields[2].lower()
+        total[first] += value
+        total[second] += value
         if second == ground:
             to_ground[first] += value
         elif first == ground:
             to_ground[second] += value
-    return to_ground
+    return to_ground, total
 
 
 def main():
@@ -54,7 +57,7 @@ def main():
     parser.add_argument("--ground", default="VSS")
     args = parser.parse_args()
 
-    to_ground = ground_capacitance(args.netlist, args.ground.lower())
+    to_ground, total = capacitance(args.netlist, args.ground.lower())
 
     pairs = []
     for pair in args.pairs:
@@ -66,12 +69,14 @@ def main():
                 fail(f"no C element between {name} and {args.ground} in {args.netlist}")
         pairs.append(names)
 
-    print(f"{'P':<12} {'N':<12} {'P fF':>9} {'N fF':>9} {'P-N %':>7}")
+    print(f"{'P':<12} {'N':<12} {'P fF':>9} {'N fF':>9} {'P-N %':>7} {'P all fF':>9} {'N all fF':>9} {'P-N %':>7}")
     for positive, negative in pairs:
-        p = to_ground[positive.lower()]
-        n = to_ground[negative.lower()]
-        difference = 100 * (p - n) / ((p + n) / 2)
-        print(f"{positive:<12} {negative:<12} {p:9.2f} {n:9.2f} {difference:+7.2f}")
+        row = []
+        for table in (to_ground, total):
+            p = table[positive.lower()]
+            n = table[negative.lower()]
+            row.append(f"{p:9.2f} {n:9.2f} {100 * (p - n) / ((p + n) / 2):+7.2f}")
+        print(f"{positive:<12} {negative:<12} {' '.join(row)}")
 
 
 if __name__ == "__main__":

@@ -9,6 +9,15 @@ proc paint_box {layer x1 y1 x2 y2} {
 proc paint_pin {name layer x1 y1 x2 y2} {
     paint_box $layer $x1 $y1 $x2 $y2
     label $name center $layer
+    return [list $layer $x1 $y1 $x2 $y2]
+}
+
+# A pin's label in the cell: its entry in names, or the net itself
+proc pin_name {names net} {
+    if {[dict exists $names $net]} {
+        return [dict get $names $net]
+    }
+    return $net
 }
 
 # A via over a box, with 0.1 um of both metals around it.
@@ -18,9 +27,11 @@ proc paint_via {cut lower upper x1 y1 x2 y2} {
     paint_box $cut $x1 $y1 $x2 $y2
 }
 
+# Places a cell by its origin, since a cell whose geometry reaches below zero would otherwise
+# be placed by its bounding box and shift with its ports.
 proc place_cell {cell x y} {
     box values [grid_units $x] [grid_units $y] [grid_units $x] [grid_units $y]
-    getcell $cell
+    getcell $cell child 0 0 parent [grid_units $x] [grid_units $y]
     select clear
 }
 
@@ -58,8 +69,9 @@ proc join_trunk {port trunk_x1 trunk_x2 {width 0.6} {landing {}}} {
 }
 
 # A channel of met3 trunks, one a net, each joined to its ports (port and landing x pairs).
-# A net with a pin runs up to the top edge and is labelled there.
+# A net with a pin runs up to the top edge and is labelled there. Returns the pins.
 proc draw_channel {x pitch top nets} {
+    set pins [dict create]
     foreach {net joins pin} $nets {
         set low $top
         set high 0
@@ -71,11 +83,12 @@ proc draw_channel {x pitch top nets} {
         }
         if {$pin} {
             set high $top
-            paint_pin $net metal3 $x [expr {$top - 1.0}] [expr {$x + 1.0}] $top
+            dict set pins $net [paint_pin $net metal3 $x [expr {$top - 1.0}] [expr {$x + 1.0}] $top]
         }
         paint_box metal3 $x $low [expr {$x + 1.0}] $high
         set x [expr {$x + $pitch}]
     }
+    return $pins
 }
 
 # A port carried straight up on met3 to the top edge and labelled there, from a trunk
@@ -90,16 +103,17 @@ proc pin_up {net port top {offset 2.0}} {
         set y1 [expr {$y1 - 1.0}]
     }
     paint_box metal3 $x1 $y1 $x2 $top
-    paint_pin $net metal3 $x1 [expr {$top - 1.0}] $x2 $top
+    return [paint_pin $net metal3 $x1 [expr {$top - 1.0}] $x2 $top]
 }
 
 # Supplies of a stage: the array's met4 rails run on to the right edge, and the op amp's
-# met3 trunks drop onto them and rise to each resistor pair's met2 VSS rail.
+# met3 trunks drop onto them and rise to each resistor pair's met2 VSS rail. Returns the pins.
 proc join_supplies {array ota ota_x ota_y right pairs} {
+    set pins [dict create]
     foreach net {VSS VDD} {
         lassign [block_port $array $net 0 0] level x1 y1 x2 y2
         paint_box metal4 $x2 $y1 $right $y2
-        paint_pin $net metal4 [expr {$right - 2.0}] $y1 $right $y2
+        dict set pins $net [paint_pin $net metal4 [expr {$right - 2.0}] $y1 $right $y2]
         lassign [block_port $ota $net $ota_x $ota_y] level tx1 ty1 tx2 ty2
         paint_box metal3 $tx1 $y1 $tx2 $ota_y
         paint_stack 3 4 [expr {$tx1 + 0.2}] [expr {$y1 + 0.2}] [expr {$tx2 - 0.2}] [expr {$y2 - 0.2}]
@@ -110,5 +124,16 @@ proc join_supplies {array ota ota_x ota_y right pairs} {
         paint_box metal3 $vss_x1 $vss_y2 $vss_x2 $y2
         paint_box metal2 $x2 $y1 $vss_x2 $y2
         paint_stack 2 3 [expr {$vss_x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$vss_x2 - 0.2}] [expr {$y2 - 0.1}]
+    }
+    return $pins
+}
+
+# VSS lid on met5 over a channel of trunks, from the stage's met4 VSS rail to its top, so the
+# virtual-ground trunks see the same quiet plane above them as the array's top-plate tracks.
+proc draw_channel_lid {x1 x2 rail top} {
+    lassign $rail level rx1 ry1 rx2 ry2
+    paint_box metal5 $x1 $ry1 $x2 $top
+    for {set x [expr {$x1 + 0.6}]} {$x + 1.2 <= $x2 - 0.6} {set x [expr {$x + 2.4}]} {
+        paint_box via4 $x [expr {$ry1 + 0.4}] [expr {$x + 1.2}] [expr {$ry2 - 0.4}]
     }
 }

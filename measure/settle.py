@@ -62,20 +62,46 @@ def settle(time, value, start, tol=0.01, final_window=None, final=None, path=Non
     }
 
 
-def falling_edge(time, value, path=None):
-    """Time at which a logic waveform first falls through its mid-level."""
+def edge(time, value, rising, label="the signal", path=None):
+    """Time at which a logic waveform first crosses its mid-level in one direction."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    middle = (value.max() + value.min()) / 2.0
+    check_scale(time, "time", 2, path)
+    if len(value) != len(time):
+        raise MeasureError(f"{len(value)} values for {len(time)} times", path)
     if value.max() - value.min() <= 0:
-        raise MeasureError("the release signal never changes", path)
+        raise MeasureError(f"{label} never changes", path)
+    middle = (value.max() + value.min()) / 2.0
     high = value > middle
-    falls = np.flatnonzero(high[:-1] & ~high[1:])
-    if falls.size == 0:
-        raise MeasureError("the release signal never falls", path)
-    index = int(falls[0])
+    if rising:
+        crossings = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        crossings = np.flatnonzero(high[:-1] & ~high[1:])
+    if crossings.size == 0:
+        raise MeasureError(f"{label} never {'rises' if rising else 'falls'}", path)
+    index = int(crossings[0])
     fraction = (value[index] - middle) / (value[index] - value[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def falling_edge(time, value, path=None):
+    return edge(time, value, False, "the release signal", path)
+
+
+def rising_edge(time, value, path=None):
+    return edge(time, value, True, "the ready signal", path)
+
+
+def error_at(time, value, moment, final, path=None):
+    """Relative distance from the final value at one moment, interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"time {moment:g} s is outside the record "
+                           f"({time[0]:g} s to {time[-1]:g} s)", path)
+    if final == 0:
+        raise MeasureError("final value is zero, so a relative error has no scale", path)
+    return abs(np.interp(moment, time, value) - final) / abs(final)
 
 
 def measure(argv):
@@ -85,6 +111,8 @@ def measure(argv):
     start = parser.add_mutually_exclusive_group(required=True)
     start.add_argument("--start", type=float, help="release time (s)")
     start.add_argument("--release", help="logic vector whose first falling edge is the release")
+    parser.add_argument("--ready", help="logic vector whose first rising edge is the moment at which "
+                                        "the output's error is reported")
     parser.add_argument("--column", help="output vector, or the positive side")
     parser.add_argument("--minus", help="negative side, subtracted from --column")
     parser.add_argument("--tol", type=float, default=0.01,
@@ -105,6 +133,14 @@ def measure(argv):
                     options.final, path=record.path)
     if options.release is not None:
         values["release_us"] = begin * 1e6
+
+    # ERROR AT READY
+    if options.ready is not None:
+        ready_time, ready = record.real(options.ready)
+        moment = rising_edge(ready_time, ready, path=record.path)
+        error = error_at(time, value, moment, values["final_value"], path=record.path)
+        values["ready_us"] = moment * 1e6
+        values["ready_error_pct"] = 100.0 * error
     return values
 
 

@@ -9,13 +9,13 @@ module sequencer (
     output logic ready
 );
 
-  localparam int BiasCycles = 32;
-  localparam int SettleCycles = 80;
+  localparam int BiasCycles = 16;
+  localparam int SettleCycles = 40;
 
   logic       gated_clock;
   logic       reset_n;
   logic       sync_first;
-  logic [6:0] count;
+  logic [5:0] count;
 
   // CLOCK GATE AND RESET
 
@@ -55,8 +55,8 @@ module sequencer (
       ready <= 1'b0;
     end else if (bias_on && !ready) begin
       count <= count + 1'b1;
-      if (count == 7'(BiasCycles - 1)) clamp <= 1'b0;
-      if (count == 7'(BiasCycles + SettleCycles - 1)) ready <= 1'b1;
+      if (count == 6'(BiasCycles - 1)) clamp <= 1'b0;
+      if (count == 6'(BiasCycles + SettleCycles - 1)) ready <= 1'b1;
     end
   end
 

@@ -12,7 +12,7 @@ from scipy.optimize import brentq
 from measure import MeasureError, read
 from measure.f3db import f3db
 from measure.pick import nearest, worst
-from measure.settle import falling_edge, settle
+from measure.settle import error_at, falling_edge, rising_edge, settle
 from measure.thd import thd
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -218,6 +218,85 @@ def test_settle_release_from_falling_edge(tmp_path):
     assert result.returncode == 0, result.stderr
     assert values["release_us"] == pytest.approx(2.0, abs=0.011)
     assert values["settle_us"] == pytest.approx(tau * math.log(100) * 1e6, rel=0.05)
+
+
+def wake_up(tmp_path, ready, final=-0.25, tau=0.2e-6, garble=None):
+    """A clamp released at 1 us, a first-order step and READY, as the wakeup bench writes them."""
+    time = cases.uneven_time(6e-6, 10e-9, np.random.default_rng(13),
+                             breaks=[1e-6, 1.59e-6, 1.61e-6, 4e-6, 4.02e-6])
+    clamp = np.where(time < 1e-6, 1.8, 0.0)
+    value = np.where(time < 1e-6, 0.0, final * (1 - np.exp(-(time - 1e-6) / tau)))
+    fields = [f"{level:.6f}" for level in ready(time)]
+    if garble is not None:
+        fields[garble] = "1.8O"
+    rows = "time vd clamp ready\n" + "".join(f"{t:.12e} {v:.12e} {c:.3f} {r}\n"
+                                              for t, v, c, r in zip(time, value, clamp, fields))
+    return time, value, write_rows(tmp_path / "wakeup.txt", rows)
+
+
+def ramp(time, start):
+    # 20 ns long, so a ramp that starts on a breakpoint crosses its mid-level exactly 10 ns later
+    return 1.8 * np.clip((time - start) / 20e-9, 0.0, 1.0)
+
+
+def ready_pulse(time):
+    return ramp(time, 1.59e-6) - ramp(time, 4e-6)
+
+
+def ready_low(time):
+    return np.zeros_like(time)
+
+
+def ready_falling(time):
+    return 1.8 - ramp(time, 1.59e-6)
+
+
+@pytest.mark.parametrize("final", [0.25, -0.25])
+def test_ready_error_of_a_first_order_step(tmp_path, final):
+    tau = 0.2e-6
+    time, value, path = wake_up(tmp_path, ready_pulse, final, tau)
+    assert rising_edge(time, ready_pulse(time)) == pytest.approx(1.6e-6, abs=1e-12)
+    assert falling_edge(time, ready_pulse(time)) == pytest.approx(4.01e-6, abs=1e-12)
+    assert error_at(time, value, 1.6e-6, final) == pytest.approx(math.exp(-3), rel=0.005)
+
+    result, values = cli("settle", path, "--release", "clamp", "--ready", "ready", "--column", "vd")
+    assert result.returncode == 0, result.stderr
+    assert list(values) == ["settle_s", "settle_us", "final_value", "release_us", "ready_us",
+                            "ready_error_pct"]
+    assert values["ready_us"] == pytest.approx(1.6, abs=1e-6)
+    assert values["ready_error_pct"] == pytest.approx(100 * math.exp(-3), rel=0.005)
+
+
+def test_ready_error_guards():
+    time = np.linspace(0, 4e-6, 401)
+    value = 0.25 * (1 - np.exp(-time / 0.2e-6))
+    with pytest.raises(MeasureError, match="outside the record"):
+        error_at(time, value, 5e-6, 0.25)
+    with pytest.raises(MeasureError, match="final value is zero"):
+        error_at(time, value, 1e-6, 0.0)
+    with pytest.raises(MeasureError, match="ready signal never rises"):
+        rising_edge(time, ready_falling(time))
+    with pytest.raises(MeasureError, match="ready signal never changes"):
+        rising_edge(time, ready_low(time))
+
+
+@pytest.mark.parametrize("ready, garble, reason", [
+    (ready_low, None, "ready signal never changes"),
+    (ready_falling, None, "ready signal never rises"),
+    (ready_pulse, 200, "non-numeric field '1.8O'"),
+])
+def test_bad_ready_fails(tmp_path, ready, garble, reason):
+    path = wake_up(tmp_path, ready, garble=garble)[2]
+    result, values = cli("settle", path, "--release", "clamp", "--ready", "ready", "--column", "vd")
+    assert result.returncode != 0 and not values
+    assert reason in result.stderr
+
+
+def test_missing_ready_vector_fails(tmp_path):
+    path = wake_up(tmp_path, ready_pulse)[2]
+    result, values = cli("settle", path, "--release", "clamp", "--ready", "v(ready)", "--column", "vd")
+    assert result.returncode != 0 and not values
+    assert "no vector named 'v(ready)'" in result.stderr
 
 
 # PICK

@@ -104,8 +104,8 @@ def test_cosim_wake_up_and_power_down(tmp_path):
     for name, value in cycles.items():
         print(f"{name} = {value:.2f} cycles ({value * PERIOD * 1e6:.3f} us) after EN")
     assert abs(cycles["bias_on_rise"] - 2) <= 1
-    assert abs(cycles["clamp_fall"] - 34) <= 1
-    assert abs(cycles["ready_rise"] - 114) <= 1
+    assert abs(cycles["clamp_fall"] - 18) <= 1
+    assert abs(cycles["ready_rise"] - 58) <= 1
 
     # Power-down with the clock stopped
     delays = {

@@ -24,3 +24,14 @@ export HOLD_SLACK_MARGIN      = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
 export SEQUENCER_SDC          = $(SDC_FILE)
+
+# MACRO VIEW
+# Signals stay on met1 to met3, so the macro can take the grid's met4 stripes down to its
+# supply pins. The pins face the blocks that they drive inside the macro.
+export MAX_ROUTING_LAYER     = met3
+export MIN_CLK_ROUTING_LAYER = met2
+export IO_CONSTRAINTS        = $(DESIGN_DIR)/pins.tcl
+
+# The macro's sign-off runs Magic's full rules on every cell, and they flag licon.8a in the
+# kit's clkdlybuf4s15_1, which the flow otherwise takes for its port buffers.
+export DONT_USE_CELLS += sky130_fd_sc_hd__clkdlybuf4s*

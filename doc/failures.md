@@ -78,7 +78,7 @@ The CMFB's native pair was first drawn as generated devices whose guard rings ab
 
 ## Resistor marker lost before the GDS
 
-A trial script ran `drc style drc(full)` in the Magic session before `gds write`. The resistor marker layer (86/20) was then missing from the res_high_po cells, which extracted as res_generic_po and failed LVS. layout/stage1.tcl runs no DRC, and signoff checks the written GDS.
+A trial script ran a full-rules DRC in the Magic session before `gds write`. The resistor marker layer (86/20) was then missing from the res_high_po cells, which extracted as res_generic_po and failed LVS. The cause is the same as that of the next note but one. Drawing stage1 and writing it once gives 872 um^2 of 86/20 and 359 um^2 of hvntm (125/20). Switching to `drc style drc(full)` before the write leaves both, while `drc check` and `drc catchup` before it give 0 and 1.3 um^2, as a second write does (KLayout's Python module on each GDS, not in CI). layout/build.tcl runs no DRC, and signoff checks the written GDS.
 
 ## Miller capacitors over the generator's size limit
 
@@ -108,9 +108,9 @@ In stage2 the met4 wires that bring R1's output ends over the pair to the OUTP a
 
 The plan gave 27.4 um between units of different bottom plates, from the generated unit's 26.91 um of met3 and capm.11's 1.34 um. The generator places the MIM off-centre in its met3, 0.2 um from one edge and 1.66 um from the other, so capm.11 holds only from 28.05 um. The array is drawn at 28.1 um.
 
-## One op amp a Magic session
+## GDS written twice in one Magic session
 
-`draw_ota` called twice in one Magic session left slivers of the thick-oxide marker in the second CMFB's error pair (hvntm.1 in Magic's full rules). The cause was not found. Each stage is drawn in a Magic session of its own, which is clean.
+`draw_ota` called twice in one Magic session seemed to leave slivers of the thick-oxide marker in the second CMFB's error pair (hvntm.1). The cause was a second `gds write` in the same session, not the second op amp. The second write drops the resistor marker (86/20) and hvntm (125/20) from kit device cells that the first write already wrote. Two writes of stage1 in one session took 86/20 from 872 to 0 um^2 and hvntm from 359 to 1.3 um^2, with 7 hvntm.1 violations in the KLayout deck. Drawing both op amps in one session and writing once is clean, so layout/build.tcl writes the GDS once, and the macro draws every block in the session that writes it.
 
 ## MIM capacitance in Magic's extraction
 
@@ -126,4 +126,22 @@ OA2 now takes OA1's zero resistor, w = 0.69, l = 1.9 (about 1.4 kOhm), which put
 
 The planted fault clamp_standard_nmos now makes both drawn clamps unlike their schematic. Their extractions then keep Magic's own net names, the clampres deck stops on an .ic of xcore.xs2.bp, and signoff counts the error as no catch (`signoff run signoff/siklo.toml`, faults check). It stays a listed miss, and LVS catches the same patch in signoff/stage1.toml and signoff/stage2.toml.
 
-The planted fault rff_length writes the four RFF segments at l = 26.06 um in circuits/stage2.spice. With stage2 drawn, every row of signoff/siklo.toml simulates stage2's extraction, whose resistors come from the layout script, and LVS does not compare resistor bodies. The slip reached no simulated netlist, and model_f3db_trimmed stayed met (`signoff run signoff/siklo.toml`, faults check). It stays in signoff/siklo.toml as a listed miss. Two entries now cover what it aimed at. A resistor drawn unlike its schematic moves f3db between the extracted core and its schematic, which the trim bench already printed, so the project row f3db_shift holds that shift within 1.5 % at codes 0 and 7, and the same patch is planted against it as rff_length_shift. The slip as a designer would make it in a drawn block, in the schematic and in layout/stage2.tcl together, is planted as rff_length_drawn against model_f3db_trimmed.
+The planted fault rff_length writes the four RFF segments at l = 26.06 um in circuits/stage2.spice. With stage2 drawn, every row of signoff/siklo.toml simulates stage2's extraction, whose resistors come from the layout script. The slip reached no simulated netlist, and model_f3db_trimmed stayed met (`signoff run signoff/siklo.toml`, faults check). It stays in signoff/siklo.toml as a listed miss. LVS does compare resistor bodies: with the patch applied, `signoff run signoff/stage2.toml --only lvs` fails with "XRFFP1 is res_high_po W=2.85 L=52.12 in the schematic and W=2.85 L=41.32 in the layout", so the same patch is planted against stage2's LVS as rff_length_lvs. Two more entries cover what it aimed at. A resistor drawn unlike its schematic moves f3db between the extracted core and its schematic, which the trim bench already printed, so the project row f3db_shift holds that shift within 1.5 % at codes 0 and 7, and the same patch is planted against it as rff_length_shift. The slip as a designer would make it in a drawn block, in the schematic and in layout/stage2.tcl together, is planted as rff_length_drawn against model_f3db_trimmed.
+
+## Loop bench operating points at the slow corner
+
+At the slow corner in clamp mode at code 7, Newton, both kinds of gmin stepping and source stepping failed in 4 of the 24 AC runs of the loops bench. In clamp mode each op amp is a follower whose input common mode rides on its output, and source stepping stalls where the outputs leave VDD (89 % of the supplies), so ngspice fell back to a transient. Its end point is tens of uV off the solution, which moved a CM margin by about 0.02 deg. Three attempts failed: nodesets at 0.55 VDD (2 runs still fell back, 105 s), `.options itl2=200` (8 fell back, 238 s), and a warm start from a two-point DC sweep of the clamp control (no warm start in ngspice's AC operating points). The bench now runs a 1 us settling transient whose first point is the filter-mode operating point and whose last is the clamp-mode one, and loads each as nodesets on seven bench nodes before that mode's AC runs. Newton then converges with no fallback at any corner, in 30 s instead of 141 s at slow, and no margin moves by more than 0.0012 deg (`signoff sim signoff/siklo.toml loops` at each corner, extracted blocks). The bench prints the output and V1 common mode against VCM in each mode, 41 mV at worst at slow.
+
+## Bias block placed by its bounding box
+
+The first macro placed the bias block with `getcell` at a box, which puts the cell's bounding box there. The bias block's geometry reaches 0.25 um below its origin, so the block sat 0.25 um higher than its port list said, and the met2 wires to its side ports broke m2.2 against its own buses (KLayout and Magic, `signoff run signoff/siklo_macro.toml --only drc`). place_cell now places every cell by its origin. The stage GDS files came out identical.
+
+## A kit delay buffer in Magic's full rules
+
+The flow first took clkdlybuf4s15_1 for the sequencer's port buffers. Magic's full rules flag licon.8a twice in every instance of that kit cell (10 marks in the macro), while the KLayout deck passes it. The flow now does not use the clkdlybuf4s cells, and the macro is clean in both decks.
+
+## Sequencer counts in a transistor-level transient
+
+With the routed sequencer's netlist as transistors in the wakeup bench at tt, the count jumped from 15 to 20 at the edge that released the clamp, and READY rose 4 cycles early (EN to READY 3.29 us instead of 3.54 us). ngspice had stepped over the whole clock edge in one 0.37 ns step. We tried three settings on that netlist, which has no wire loads. A 0.25 ns largest step (5 times as long) and `.options reltol=3e-4` or `trtol=1` gave 3.54 us at tt. At the fast corner, with signoff's own start-up file, reltol=3e-4 gave 3.73 us, `chgtol=1e-16` gave 3.79 us and `chgtol=1e-17` 3.48 us, each with counts lost or repeated at different edges. Only chgtol=1e-16 with reltol=3e-4 gave 3.54 us there. So the result hung on the tolerances, and we did not find out whether the netlist without its wires is itself near a hold race at fast.
+
+The extracted macro, whose sequencer carries the flow's wiring, counted right at tt with the default tolerances, and at every corner with reltol=3e-4 and with chgtol=1e-16 (3.54 us each time, `signoff sim signoff/siklo_macro.toml macrowake`). The macrowake bench runs at reltol=3e-4, and its row macro_ready_time holds EN to READY between 3.4 and 4.0 us, so a slipped count fails. The wakeup bench of signoff/siklo.toml keeps the RTL sequencer through d_cosim, whose count is exact. The idle bench takes the routed netlist, where the logic holds still with EN low.
