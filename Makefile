@@ -34,9 +34,12 @@ $(SEQ)/sequencer_cosim.so: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mv $(SEQ)/primitives.so $@
 
 # GATE-LEVEL SEQUENCER
-$(SEQ)/sequencer_gl.spice: rtl/sequencer.sv flow/synth.ys flow/gl2spice.py
+# Yosys scripts do not expand $PDK_ROOT, so the kit's tt Liberty is linked into build/seq.
+$(SEQ)/cells.lib:
 	mkdir -p $(SEQ)
-	ln -sf $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(SEQ)/cells.lib
+	ln -sf $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+$(SEQ)/sequencer_gl.spice: rtl/sequencer.sv flow/synth.ys flow/gl2spice.py $(SEQ)/cells.lib
 	yosys -q -l $(SEQ)/synth.log -s flow/synth.ys
 	python3 flow/gl2spice.py $(SEQ)/sequencer_gl.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --name sequencer_gl
@@ -52,8 +55,7 @@ $(ROUTED)/6_final.gds $(ROUTED)/6_final.v &: rtl/sequencer.sv $(wildcard flow/se
 		WORK_HOME=$(CURDIR)/$(SEQ)/orfs NUM_CORES=1 finish > flow.log 2>&1 \
 		|| { tail -n 20 $(SEQ)/orfs/flow.log; echo "routed: the flow failed"; exit 1; }
 
-$(SEQ)/sequencer_routed.spice: $(ROUTED)/6_final.v flow/routed.ys flow/gl2spice.py
-	ln -sf $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(SEQ)/cells.lib
+$(SEQ)/sequencer_routed.spice: $(ROUTED)/6_final.v flow/routed.ys flow/gl2spice.py $(SEQ)/cells.lib
 	yosys -q -l $(SEQ)/routed.log -s flow/routed.ys
 	python3 flow/gl2spice.py $(SEQ)/sequencer_routed.json $(KIT)/spice/sky130_fd_sc_hd.spice $@ \
 		--top sequencer --name sequencer_routed

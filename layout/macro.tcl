@@ -34,14 +34,9 @@ proc sequencer_pin_x {name} {
     return [expr {($x1 + $x2) / 400.0}]
 }
 
-# A block's ports moved to its place in the parent
+# Every port of a placed block, in the parent
 proc placed {block x y} {
-    set ports [dict create]
-    dict for {net box} [dict get $block ports] {
-        lassign $box layer x1 y1 x2 y2
-        dict set ports $net [list $layer [expr {$x1 + $x}] [expr {$y1 + $y}] [expr {$x2 + $x}] [expr {$y2 + $y}]]
-    }
-    return $ports
+    dict map {net box} [dict get $block ports] { block_port $block $net $x $y }
 }
 
 proc draw_siklo_macro {cell} {

@@ -136,6 +136,18 @@ At the slow corner in clamp mode at code 7, Newton, both kinds of gmin stepping 
 
 The first macro placed the bias block with `getcell` at a box, which puts the cell's bounding box there. The bias block's geometry reaches 0.25 um below its origin, so the block sat 0.25 um higher than its port list said, and the met2 wires to its side ports broke m2.2 against its own buses (KLayout and Magic, `signoff run signoff/siklo_macro.toml --only drc`). place_cell now places every cell by its origin. The stage GDS files came out identical.
 
+## Macro LEF without pins
+
+The first `lef write -hide` of the macro gave a SIZE and obstructions but no PIN, because a label painted with `label` is not a port to Magic's LEF writer. layout/macro.tcl now runs `port makeall` on the top cell and gives each pin its direction and use, and sets the macro's outline as FIXED_BBOX, since the drawn box stopped 1.5 um short of the top channel. signoff's lef check passes (`signoff run signoff/siklo_macro.toml --only drc,lvs,lef`).
+
+## Sequencer routing kept below met4
+
+Setting MAX_ROUTING_LAYER to met3 alone stopped the flow's floorplan with ODB-0137, because the platform routes clocks from MIN_CLK_ROUTING_LAYER, met3, up to the maximum. flow/seqflow/config.mk lowers the clock's lowest layer to met2.
+
+## An antenna test line off its gate
+
+The first scratch cell of the antenna test was drawn without `snap internal`, so its box values were read in 10 nm units instead of 5 nm. The met1 line landed beside the gate pad, and the check reported a clean cell. tests/cases/antenna_line.tcl now snaps to internal units, and the test takes the long line's violation as the proof that the line reaches the gate, which gives the short line's 0 its meaning.
+
 ## A kit delay buffer in Magic's full rules
 
 The flow first took clkdlybuf4s15_1 for the sequencer's port buffers. Magic's full rules flag licon.8a twice in every instance of that kit cell (10 marks in the macro), while the KLayout deck passes it. The flow now does not use the clkdlybuf4s cells, and the macro is clean in both decks.
