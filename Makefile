@@ -4,17 +4,28 @@ SEQ := build/seq
 LAYOUT := build/layout
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
+VENV := build/venv
 
-BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model seqtest seqflow
+# The machine's python3 lacks scipy and pytest, so every Python step and every signoff bench runs
+# from the project's venv, which the first make creates.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+BENCHES := burst trim tone noise offset wakeup idle headroom loops startup clampres model model_point psrr overload seqtest seqflow
 CONFIG := signoff/siklo.toml
 DRAWN_CONFIGS := signoff/stage1.toml signoff/stage2.toml signoff/bias.toml signoff/siklo_macro.toml
+LIBERTY_CONFIG := signoff/siklo_liberty.toml
+MACRO_CONFIG := signoff/siklo_macro.toml
 ROUTED := $(SEQ)/orfs/results/sky130hd/sequencer/base
 
-.PHONY: all build seq gl routed layout plot curves results test antenna check crossings montecarlo model-speed model-parameters clean
+.PHONY: all build seq gl routed layout liberty plot curves results test antenna check crossings montecarlo psrr model-speed model-parameters integration values liberty-signoff clean
 
 all: results
 
-build: seq gl routed layout
+build: $(VENV)/bin/pytest seq gl routed layout liberty
+
+$(VENV)/bin/pytest:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check numpy scipy pytest
 
 seq: $(SEQ)/sequencer_cosim.so
 
@@ -79,6 +90,20 @@ $(LAYOUT)/%.gds: $(filter-out layout/antenna.tcl,$(wildcard layout/*.tcl))
 	cd $(LAYOUT) && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/build.tcl < /dev/null > $*.log 2>&1
 	@test -s $@ || { tail -n 20 $(LAYOUT)/$*.log; echo "layout: no $@"; exit 1; }
 
+# LIBERTY VIEW
+# The TRIM pins' capacitance is measured on the macro as signoff extracts it.
+LIBERTY_CORNERS := tt slow fast
+LIBERTY := $(LIBERTY_CORNERS:%=$(LAYOUT)/siklo_macro_%.lib)
+
+liberty: $(LIBERTY)
+
+build/extracted/siklo_macro.spice: $(LAYOUT)/siklo_macro.gds $(wildcard circuits/*.spice)
+	signoff extract signoff/siklo_macro.toml siklo_macro
+
+$(LIBERTY) &: flow/liberty.py $(LAYOUT)/siklo_macro.lef $(ROUTED)/6_final.v build/extracted/siklo_macro.spice
+	python3 flow/liberty.py --lef $(LAYOUT)/siklo_macro.lef --results $(ROUTED) \
+		--extracted build/extracted/siklo_macro.spice --out $(LAYOUT) --work build/liberty
+
 plot: $(DRAWN:%=$(LAYOUT)/%.gds)
 	$(PYTHON_EXE) layout/plot.py $(LAYOUT)/stage1.gds doc/stage1_layout.png --title "SIKLO stage1 layout" \
 		--source "$(LAYOUT)/stage1.gds, drawn by layout/stage1.tcl" \
@@ -138,12 +163,29 @@ antenna: $(ANTENNA_CELLS:%=$(LAYOUT)/%.gds)
 		python3 layout/antenna.py $(LAYOUT)/$$cell.gds --work build/antenna/$$cell --rcfile $(MAGICRC) || status=1; \
 	done; exit $$status
 
+# The macro's wake-up bench keeps three cores busy for about ten minutes, so it runs beside the
+# core's configuration. The Liberty configuration's logic and arcs checks cannot judge the macro
+# (signoff/pending) and spend about 16 minutes of ngspice on the whole extracted macro before they
+# stop, so CI runs the checks that judge it and liberty-signoff runs the whole configuration.
 check: test
 	@$(MAKE) --no-print-directory antenna
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	@for config in $(DRAWN_CONFIGS); do signoff run $$config || exit 1; done
+	@status=0; \
+	signoff run $(MACRO_CONFIG) -j 3 > build/siklo_macro.check.log 2>&1 & macro=$$!; \
+	signoff run $(CONFIG) -j 5 || status=1; \
+	wait $$macro || status=1; \
+	cat build/siklo_macro.check.log; \
+	for config in $(filter-out $(MACRO_CONFIG),$(DRAWN_CONFIGS)); do signoff run $$config || status=1; done; \
+	signoff run $(LIBERTY_CONFIG) --only lock,liberty || status=1; \
+	exit $$status
+
+liberty-signoff: build
+	signoff run $(LIBERTY_CONFIG)
+
+# VALUES OF THE LAST SIGN-OFF RUN
+values:
+	python3 benches/values.py signoff/siklo.toml signoff/stage1.toml signoff/stage2.toml signoff/bias.toml signoff/siklo_macro.toml
 
 # RECORDS OUTSIDE CI
 crossings: build
@@ -152,11 +194,17 @@ crossings: build
 montecarlo: build
 	python3 benches/record.py montecarlo
 
+psrr: build
+	python3 benches/record.py psrr
+
 model-speed: build
 	python3 benches/record.py speed
 
 model-parameters: build
 	python3 benches/record.py parameters
+
+integration: build
+	python3 benches/record.py integration
 
 clean:
 	rm -rf build

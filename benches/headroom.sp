@@ -22,7 +22,7 @@ XLOAD outp outn 0 load
 set num_threads=1
 let tail_min = 10
 foreach mode 0 1
-  foreach dac 50u 0
+  foreach dac 50u 60u 0
     alterparam clamped = $mode
     alterparam idac = $dac
     reset

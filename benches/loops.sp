@@ -8,6 +8,7 @@ VDD vdd 0 {vdd}
 XREF iref 0 reference
 
 * DAC
+* Common mode only, 50 uA a pin: the loops are measured about the idle operating point.
 IDACP inp 0 dc 50u
 IDACN inn 0 dc 50u
 XPORTP inp 0 dac_port
@@ -34,7 +35,8 @@ IBREAKN2 0 oa2n dc 0
 XLOAD outp outn 0 load
 
 * MODE AND TRIM
-* The clamp step serves only the settling run. Operating points take the dc value.
+* The clamp step serves only the settling run. Operating points take the dc value. The trim
+* sources start at code 0, and the control section sets codes 0, 7 and 3 in turn.
 VCLAMP clamp 0 dc 0 pwl(0 0 100n 0 110n {vdd})
 VTRIM0 trim0 0 dc 0
 VTRIM1 trim1 0 dc 0

@@ -231,7 +231,34 @@ def network(work):
     return values
 
 
-# POWER-DOWN LEVELS AND BIAS START-UP
+# POWER-DOWN LEVELS, BIAS START-UP AND SUPPLY CURRENT
+
+BIAS_ON = 2e-6
+RELEASE = 8e-6
+LEFT_LEVEL = 0.05  # share of the common-mode step that ends the bias delay
+
+
+def average(time, values, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise SystemExit(f"model: fewer than two samples between {start:g} and {stop:g} s")
+    return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def crossing(time, values, level, after):
+    """First time after AFTER at which VALUES reaches LEVEL from the side where they start."""
+    index = np.flatnonzero(time >= after)
+    side = np.sign(level - values[index[0]])
+    reached = index[(values[index] - level) * side >= 0]
+    if reached.size == 0:
+        return None
+    last = reached[0]
+    if last == index[0]:
+        return float(time[last])
+    t0, t1 = time[last - 1], time[last]
+    v0, v1 = values[last - 1], values[last]
+    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+
 
 def startup_run(root, work, code):
     lines = ["SIKLO model bias start-up", header(), netlist_cells(), fixture(root),
@@ -243,31 +270,85 @@ def startup_run(root, work, code):
              "XPORTP inp 0 dac_port",
              "XPORTN inn 0 dac_port",
              "VBIAS bias_on 0 pwl(0 0 2u 0 2.001u {vdd})",
-             "VCLAMP clamp 0 {vdd}",
+             "VCLAMP clamp 0 pwl(0 {vdd} 8u {vdd} 8.001u 0)",
              "XCORE vdd 0 inp inn outp outn iref bias_on clamp t0 t1 t2 siklo_core",
              trim.core_subckt(root),
              "XLOAD outp outn 0 load",
              ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-             "tran 5n 8u", "wrdata startup.txt v(outp) v(outn)", "quit", ".endc", ".end"]
+             "save outp outn vdd#branch",
+             "tran 5n 11u", "wrdata startup.txt v(outp) v(outn) vdd#branch", "quit", ".endc", ".end"]
     trim.simulate(work, "startup", lines, program="model")
     record = read(str(work / "startup.txt"))
     time, outp = record.real("v(outp)")
     _, outn = record.real("v(outn)")
-    time = np.asarray(time)
-    before = (time > 1.5e-6) & (time < 2e-6)
-    vpd_p, vpd_n = float(np.mean(np.asarray(outp)[before])), float(np.mean(np.asarray(outn)[before]))
-    common = (np.asarray(outp) + np.asarray(outn)) / 2
-    final = float(common[-1])
+    _, branch = record.real("vdd#branch")
+    time, outp, outn = np.asarray(time), np.asarray(outp), np.asarray(outn)
+    supply = -np.asarray(branch)
+
+    # POWERED DOWN
+    before = (time > 1.5e-6) & (time < BIAS_ON)
+    vpd_p, vpd_n = float(np.mean(outp[before])), float(np.mean(outn[before]))
+
+    # BIAS ON WITH THE CLAMP CLOSED
+    # The common mode holds its powered-down level for a while, then rises; the delay ends where
+    # it has left that level by LEFT_LEVEL of its step, and tau_bias runs from there to 63 %.
+    common = (outp + outn) / 2
+    final = float(common[time < RELEASE][-1])
     start = (vpd_p + vpd_n) / 2
     if abs(final - start) < 0.05:
         raise SystemExit(f"model: the output common mode moved only {final - start:.3f} V at bias start")
-    level = start + (1 - math.exp(-1)) * (final - start)
-    after = time > 2e-6
-    crossed = np.flatnonzero(after & ((common - level) * np.sign(final - start) >= 0))
-    if crossed.size == 0:
+    left = crossing(time, common, start + LEFT_LEVEL * (final - start), BIAS_ON)
+    lagged = crossing(time, common, start + (1 - math.exp(-1)) * (final - start), BIAS_ON)
+    if left is None or lagged is None:
         raise SystemExit("model: the output common mode never reached 63% of its step")
-    return {"vpd_p": vpd_p, "vpd_n": vpd_n, "vcm": final,
-            "tau_bias": float(time[crossed[0]] - 2e-6)}
+    delay = left - BIAS_ON
+
+    # SUPPLY CURRENT IN EACH STATE
+    currents = {"idd_off": average(time, supply, 1.5e-6, BIAS_ON),
+                "idd_bias": average(time, supply, RELEASE - 1e-6, RELEASE),
+                "idd_active": average(time, supply, RELEASE + 2e-6, RELEASE + 3e-6)}
+    return {"vpd_p": vpd_p, "vpd_n": vpd_n, "vcm": final, "tau_bias": lagged - left,
+            "t_bias_delay": delay, **currents}
+
+
+# OUTPUT LEVELS PAST FULL SCALE
+
+OVERDRIVE_AMPS = 0.5e-3
+
+
+def overdrive_run(root, work, code):
+    """Highest and lowest single-ended output while the drive ramps far past full scale each way."""
+    # OA1 runs out of swing a little past full scale and the loop folds back to a lower output,
+    # so the levels are the extremes over slow ramps. A DC sweep jumps across the fold.
+    half = OVERDRIVE_AMPS / 2
+    ramp = f"pwl(0 0 0.5u 0 10.5u {half:.6g} 20.5u 0 30.5u {-half:.6g} 40.5u 0)"
+    lines = ["SIKLO model output levels", header(), netlist_cells(), fixture(root),
+             f".param code={code}", TRIM_SOURCES,
+             "VDD vdd 0 {vdd}",
+             "XREF iref 0 reference",
+             "IDACP inp 0 dc 50u",
+             "IDACN inn 0 dc 50u",
+             f"IDIFF inp inn {ramp}",
+             "XPORTP inp 0 dac_port",
+             "XPORTN inn 0 dac_port",
+             "VBIAS bias_on 0 {vdd}",
+             "VCLAMP clamp 0 0",
+             "XCORE vdd 0 inp inn outp outn iref bias_on clamp t0 t1 t2 siklo_core",
+             trim.core_subckt(root),
+             "XLOAD outp outn 0 load",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "save outp outn xcore.v1p xcore.v1n", "tran 10n 41u",
+             "wrdata overdrive.txt v(outp) v(outn) v(xcore.v1p) v(xcore.v1n)",
+             "quit", ".endc", ".end"]
+    trim.simulate(work, "overdrive", lines, program="model")
+    record = read(str(work / "overdrive.txt"))
+    time, outp = record.real("v(outp)")
+    if time[-1] < 40.9e-6:
+        raise SystemExit(f"model: the overdrive run stopped at {time[-1]:g} s")
+    outputs = np.concatenate([outp, record.real("v(outn)")[1]])
+    firsts = np.concatenate([record.real("v(xcore.v1p)")[1], record.real("v(xcore.v1n)")[1]])
+    return ({"vout_max": float(outputs.max()), "vout_min": float(outputs.min())},
+            {"v1_max": float(firsts.max()), "v1_min": float(firsts.min())})
 
 
 # THE MODEL IN ICARUS
@@ -287,12 +368,15 @@ def write_parameters(path, values, fits):
     path.write_text("\n".join(lines) + "\n")
 
 
-def run_model(root, work, parameters):
+def run_model(root, work, parameters, point=None):
+    """Step responses of the model at every code; POINT is (temperature, supply) or the defaults."""
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
     sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", root / "rtl/sequencer.sv",
                root / "model/rational.sv", root / "model/siklo.sv", root / "benches/model_response.sv"]
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "model_response",
                f'-Pmodel_response.PARAMETERS="{parameters}"', "-o", "model.vvp"]
+    if point is not None:
+        command[-2:-2] = [f"-Pmodel_response.TEMPERATURE={point[0]}", f"-Pmodel_response.SUPPLY={point[1]}"]
     command += [str(source) for source in sources]
     with open(work / "icarus.log", "w") as out:
         result = subprocess.run(command, cwd=work, stdout=out, stderr=subprocess.STDOUT, timeout=300)
@@ -351,6 +435,17 @@ def main():
     network_runs(root, work, levels)
     values = network(work)
     values.update(startup_run(root, work, code))
+    swing, first_swing = overdrive_run(root, work, code)
+    values.update(swing)
+    values.update(first_swing)
+    print(f"vout_max_v = {values['vout_max']:.4f}")
+    print(f"vout_min_v = {values['vout_min']:.4f}")
+    print(f"v1_max_v = {first_swing['v1_max']:.4f}")
+    print(f"v1_min_v = {first_swing['v1_min']:.4f}")
+    for name in ("idd_off", "idd_bias", "idd_active"):
+        print(f"{name}_ua = {values[name] * 1e6:.4f}")
+    print(f"t_bias_delay_us = {values['t_bias_delay'] * 1e6:.4f}")
+    print(f"tau_bias_us = {values['tau_bias'] * 1e6:.4f}")
     parameters = work / "siklo_params.txt"
     write_parameters(parameters, values, fits)
 

@@ -12,8 +12,9 @@ module model_burst #(
   localparam real Edge = 1.0;  // ns
 
   real inp = 75e-6, inn = 25e-6, iref = 0.0;
-  real outp, outn;
-  logic en = 1'b1, clk = 1'b0, rst_n = 1'b1;
+  real vdd = 1.8, vss = 0.0;
+  real outp, outn, idd;
+  logic en = 1'b0, clk = 1'b0, rst_n = 1'b0;
   logic [2:0] trim = 3'd3;
   logic ready;
   real ready_time = -1.0, vmax = -1.0, vmin = 1.0;
@@ -39,16 +40,12 @@ module model_burst #(
     end
   end
 
-  // EN and RST_N fall after 1 ns, because a reset level that is already low at time zero resets
-  // no flop.
+  // The transistor bench switches IREF on exactly 1 us before EN. Here it comes 100 ns earlier, so
+  // that the model's IREF_SETTLED check does not hang on the order of two events at one time.
   initial begin
-    #1 begin
-      en = 1'b0;
-      rst_n = 1'b0;
-    end
-    #199 rst_n = 1'b1;
-    #300 iref = 10e-6;
-    #1000 en = 1'b1;
+    #200 rst_n = 1'b1;
+    #200 iref = 10e-6;
+    #1100 en = 1'b1;
   end
 
   initial begin

@@ -173,12 +173,21 @@ def thd_spectrum(run, corner, out):
     with np.errstate(divide="ignore"):
         level = np.maximum(20 * np.log10(amplitude / fundamental), FLOOR_DBC)
 
+    # NUMERICAL FLOOR
+    # Without mismatch the fully differential core makes no even harmonics, so the highest even
+    # one shows how deep the transient resolves. The same spline and FFT on an ideal sine reach
+    # only about -320 dBc, so this floor is the simulator's, not the measurement's.
+    even = level[2 * periods::2 * periods][:options.harmonics // 2]
+    floor = float(even.max())
+
     shown = (frequency > 0) & (frequency <= SPECTRUM_MHZ * 1e6 * (1 + 1e-9))
     harmonic = np.zeros(len(frequency), dtype=bool)
     harmonic[periods::periods] = True
     fig, axes = figure(f"SIKLO {options.f0 / 1e3:g} kHz tone, {2 * fundamental:.2f} Vppd: THD {thd:.1f} dBc",
                        run, corner_label(point / "run.sp"))
     megahertz = frequency / 1e6
+    axes.axhspan(FLOOR_DBC, floor, color="tab:orange", alpha=0.15,
+                 label=f"numerical floor of the transient (highest even harmonic, {floor:.0f} dBc)")
     for mask, colour, label in ((shown & ~harmonic, "silver", "other bins"),
                                 (shown & harmonic, "tab:blue", "harmonics")):
         axes.vlines(megahertz[mask], FLOOR_DBC, level[mask], color=colour, linewidth=1.0)
@@ -201,6 +210,7 @@ def wakeup(run, corner, out):
     begin = falling_edge(release_time, release, path=record.path)
     settled = settle(time, value, begin, path=record.path)
     ready = printed(point / "run.log", "t_ready")
+    enable = printed(point / "run.log", "t_en")
     final = settled["final_value"]
     band = 0.01 * abs(final)
 
@@ -209,10 +219,20 @@ def wakeup(run, corner, out):
     micro = (time - begin) * 1e6
     axes.plot(micro, value, color="tab:blue", linewidth=1.2, label="Vout differential")
     axes.axhspan(final - band, final + band, color="tab:green", alpha=0.25, label="1% band")
+    # The small step after EN comes as the op amps start in BIAS: the clamp is still closed, and
+    # the half-scale DAC current then flows through it from the op amps' outputs.
+    quiet = value[np.searchsorted(time, enable)]
+    moved = np.flatnonzero((time > enable) & (time < begin) & (np.abs(value - quiet) > 1e-4))
+    if moved.size:
+        step = (time[moved[0]] - begin) * 1e6
+        axes.annotate("op amps start", (step, 0.0), xytext=(step - 0.6, 0.05 * final),
+                      fontsize=7, arrowprops={"arrowstyle": "->", "linewidth": 0.6})
+    axes.axvline((enable - begin) * 1e6, color="grey", linestyle="--", linewidth=0.8)
     axes.axvline(0, color="black", linestyle="--", linewidth=0.8)
     axes.axvline((ready - begin) * 1e6, color="tab:red", linestyle="--", linewidth=0.8)
     axes.axvline(settled["settle_us"], color="tab:green", linestyle=":", linewidth=1.0)
-    for x, side, text in ((0, -10, "clamp release"), ((ready - begin) * 1e6, 2, "READY"),
+    for x, side, text in (((enable - begin) * 1e6, -10, "EN"), (0, -10, "clamp release"),
+                          ((ready - begin) * 1e6, 2, "READY"),
                           (settled["settle_us"], 2, f"within 1% at {settled['settle_us']:.2f} us")):
         axes.annotate(text, (x, 0.3), xycoords=axes.get_xaxis_transform(), xytext=(side, 0),
                       textcoords="offset points", rotation=90, fontsize=7,

@@ -24,8 +24,11 @@ module seqtest;
   real        inp = 50.0e-6;  // DAC common mode
   real        inn = 50.0e-6;
   real        iref = 10.0e-6;
+  real        vdd = 1.8;
+  real        vss = 0.0;
   real        outp;
   real        outn;
+  real        idd;
   logic       en;
   logic       clk = 1'b0;
   logic       rst_n;
@@ -36,8 +39,11 @@ module seqtest;
       .inp  (inp),
       .inn  (inn),
       .iref (iref),
+      .vdd  (vdd),
+      .vss  (vss),
       .outp (outp),
       .outn (outn),
+      .idd  (idd),
       .en   (en),
       .clk  (clk),
       .rst_n(rst_n),

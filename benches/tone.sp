@@ -14,6 +14,8 @@ VDD vdd 0 {vdd}
 XREF iref 0 reference
 VBIAS bias_on 0 {vdd}
 VCLAMP clamp 0 0
+* TRIM
+* Code 3, the nominal one, at every corner, not the code that the trim search picks.
 VT0 t0 0 {vdd}
 VT1 t1 0 {vdd}
 VT2 t2 0 0
@@ -34,6 +36,10 @@ op
 let rt = (v(outp) - v(outn) - $v0)/10u
 let id = 0.5/rt
 let half = id/2
+
+* DAC COMMON MODE
+* Where RFB is low (fast) 1 Vppd needs more than 50 uA of amplitude a side, so the common
+* mode is raised to the amplitude to keep each side's sink current from going negative.
 let cm = 50u
 if half > cm
   let cm = half

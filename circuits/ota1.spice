@@ -2,6 +2,8 @@
 .subckt ota1 VDD VSS INP INN OUTP OUTN CMC IB
 
 * BIAS LINES
+* The bias block sinks 10 uA out of IB through the PMOS diode XMPD and its cascode XMPDC, so IB
+* is the gate line of every PMOS source, each a multiple of that 10 uA by its width.
 * The references copy the cascoded branches (wide-swing mirrors), so the
 * folding currents match to a few percent and the CMFB stays mid-range.
 XMPD  PR   IB   VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ 4 um fingers like every PMOS source
@@ -28,6 +30,9 @@ XMC3  FN   CMC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=
 XMC4  FP   CMC  VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.4 pd=79.2 ps=89.2
 
 * CASCODES
+* PCD holds about 0.3 V across the PMOS sources and NCD about 0.25 V across the NMOS sinks, the
+* least that keeps both in saturation, so O1 swings widest. XM5 and XM6 fold the pair's drain
+* current into O1.
 XM5   O1N  PCD  FN  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8
 XM6   O1P  PCD  FP  VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=19.2 ps=28.8
 XM7   O1N  NCD  XN  VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.6 ps=14.4
@@ -43,6 +48,8 @@ XM13  OUTP IB   VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.
 XM14  OUTN IB   VDD VDD sky130_fd_pr__pfet_01v8 w=240 l=0.5 nf=60 ad=34.8 as=35.4 pd=283 ps=288
 
 * COMPENSATION
+* Miller capacitor from each output back to the gate of its output device (O1), with a series
+* resistor for the zero. It splits the poles of the two stages.
 XCCP  ZP   OUTP sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5 $ 2 pF
 XCCN  ZN   OUTN sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 XRZP  O1N  ZP   VSS sky130_fd_pr__res_high_po w=0.69 l=1.9 $ 1.4 kOhm: the zero lands near 90 MHz and gives back the phase that the drawn V1 load takes

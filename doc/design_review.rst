@@ -21,7 +21,7 @@ Findings
      - At ss, 1.62 V, -40 C a pfet_01v8 pair has a threshold near 1.1 V, so with OA1's inputs at VCM in clamp mode its tail has -0.3 V of room. A pfet_01v8_lvt pair reaches only 0.14 V, and a standard NMOS pair sits near 0.8 V of threshold cold.
      - Serious
      - Native nfet_03v3_nvt input pairs in both op amps and both CMFB amplifiers, NMOS-input folded cascodes, VCM at 0.55 VDD, and a rule of 0.2 V of tail room at the slow corner in filter and clamp modes.
-     - headroom bench and the project's headroom row at every corner (0.50 V worst, slow), loops bench in both modes, startup_cm and wakeup rows at the slow corner
+     - headroom bench and the project's headroom row at every corner, with the DAC common mode at 0, 50 and 60 uA (0.46 V worst, slow), loops bench in both modes, startup_cm and wakeup rows at the slow corner
    * - 2
      - THD was judged at the wrong amplitude
      - A full-scale tone gives about 0.88 Vppd at the fast corner (RFB low) and 1.10 Vppd at the slow corner, so HD3 read 2 to 3 dB better or worse than at 1 Vppd.
@@ -42,10 +42,10 @@ Findings
      - idle bench and the power_down row (0.62 uA at fast with CLK running)
    * - 5
      - An EN glitch reached the analog gates
-     - A 1 ns low pulse on EN in READY reset the flops, closed the clamp and dropped READY for about 7 us. A pulse shorter than the reset pulse width could reset some flops and not others.
+     - A 1 ns low pulse on EN in READY reset the flops, closed the clamp and dropped READY for a whole wake-up (about 7 us with the first counts, 3.54 us now). A pulse shorter than the reset pulse width could reset some flops and not others.
      - Minor
      - EN is specified glitch-free, from a flop of the SoC.
-     - the sequencer's self-checking bench with 0.5 ns and 5 ns EN pulses (not built yet, listed in signoff/pending)
+     - seqtest, the sequencer's self-checking bench, with 0.5 ns and 5 ns EN pulses in every state and with CLK high and low, and the sequencer_bench row (0 failures, `signoff run signoff/siklo.toml`)
    * - 6
      - Trim switches near mid-supply were near threshold
      - An nfet_01v8 switch at node B has 0.73 V of gate drive at 1.62 V against 0.81 to 0.87 V of threshold cold, so its resistance rose 2 to 3 times between the 27 C pick and -40 C and moved f3db by 3 to 5 % at code 7.
@@ -69,7 +69,7 @@ Findings
      - At ss, 1.62 V, -40 C with the clamped nodes near 0.89 V, a standard NMOS gets 0.73 V of drive against about 0.8 V of threshold and the PMOS 0.89 V against 1.0 V. C1 bypasses the clamp in the loop bench, the headroom bench then sees filter-mode bias, and the wakeup bench with its DC input settles during BIAS. The capacitors would keep the charge of the last burst.
      - Serious
      - Native NMOS in both clamp gates (135 to 410 Ohm at the slow corner in a schematic block deck of the clamp, not kept), and a project row on the voltage left on C1 and C2 at the end of the BIAS state, starting from charged capacitors with the DAC at full scale.
-     - clampres bench and the project's clamp_residue row (at most 100 mV) at every corner. With standard NMOS devices the slow corner leaves 333 mV (`signoff sim` of clampres on a patched copy, schematic), which is the planted fault clamp_standard_nmos.
+     - clampres bench and the project's clamp_residue row (at most 100 mV, 24 mV worst at slow) at every corner. With standard NMOS devices the slow corner left 333 mV on the schematic stages (`signoff sim` of clampres on a patched copy). That slip is the planted fault clamp_standard_nmos, which the row no longer reaches now that both stages are drawn, so it is a listed miss in signoff/pending, and LVS of both stages catches it (clamp_standard_nmos_lvs).
    * - 10
      - Nothing said when IREF must be valid
      - If the SoC turned the reference on with EN and it took 8 us to start, the clamp would release at about 2.1 us with no bias and READY would rise at about 7.1 us before the amplifiers work.
@@ -162,7 +162,7 @@ The built first circuit was reviewed once every transistor row held on the schem
      - The Icarus reset test at time zero (plan review finding 16)
      - With RST_N low from time zero and no clock, a missed x-to-0 edge leaves every output unknown.
      - Minor
-     - The reset test starts with EN and RST_N high and drops RST_N after 1 ns. The same holds for chip simulations, and the datasheet says so.
+     - The reset test starts with EN and RST_N high and drops RST_N after 1 ns. The model no longer needs it: it holds the sequencer's reset inputs high for its first picosecond, so a level low from time zero becomes an edge in Icarus and in Verilator (row 42 below).
      - sequencer_reset row (0 unknown outputs) from the seqtest bench
    * - 23
      - The staircase moves the model's f3db (plan review finding 17)
@@ -256,7 +256,7 @@ The drawn stage1 was measured against its circuit before the layout by block, an
      - EN to READY can pass 4 us (plan review finding 23)
      - With 2 + BIAS + SETTLE = 64 cycles, an EN rise that just misses a clock edge adds one period: 63 x 62.5 ns plus up to 62.5 ns, setup, clock-to-Q and the output buffer is just over 4.0 us.
      - Minor
-     - BIAS is 16 cycles (1.0 us, against a clamp residue of 24 mV at slow after it and a bias start-up of about 0.3 us) and SETTLE 40 cycles (2.5 us, 1.76 times the worst release to 1 % of the crossings), so 2 + BIAS + SETTLE = 58 cycles. EN to READY is 3.63 us, and at most 3.69 us plus the output delay when EN's rise misses an edge. The two-flop synchroniser stays.
+     - BIAS is 16 cycles (1.0 us, against a clamp residue of 24 mV at slow after it and a bias start-up of about 0.3 us) and SETTLE 40 cycles (2.5 us, 1.76 times the worst release to 1 % of the crossings), so 2 + BIAS + SETTLE = 58 cycles. EN to READY is 3.54 us on the extracted macro, where EN rises while CLK is high and the count takes 57 cycles, and at most 3.69 us plus the output delay when EN's rise just misses an edge. The two-flop synchroniser stays.
      - seqtest (0 failures), the project row ready_settled at every corner (the output within 1 % at READY), and en_to_ready_us printed by the wakeup and macrowake benches (3.54 us, `signoff run signoff/siklo.toml` and `signoff/siklo_macro.toml`)
    * - 36
      - Virtual-ground trunks outside the lid
@@ -270,3 +270,73 @@ The drawn stage1 was measured against its circuit before the layout by block, an
      - Minor
      - The channel runs OA1N INP INN OA1P V1N V1P, so each virtual ground has the other one and the amplifier output that drives its own bank beside it (OA2N BP BN OA2P OUTN OUTP in stage2).
      - doc/capacitance.md: INP to OA1N 13.1 fF and INN to OA1P 12.9 fF, totals 1.17 % apart in stage1 and 0.99 % in stage2
+
+Integration views
+-----------------
+
+The signed-off macro was tried as an SoC team would integrate it, from the datasheet alone, and the plan's review added its findings 20 and 24. The model cases below are numbered as they were met (case 1 to 8). The tests named in the last column are in tests/test_model.py and run in `make test`. Figures come from `signoff run signoff/siklo.toml` on this tree unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 30 8 24 24
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Model parameters interpolated between process corners (plan review finding 20, model case 6)
+     - A tt part at -40 C and 1.62 V, code 3, runs at about 1.03 MHz on the transistors, while a model that interpolated between the tt, slow and fast files would land on slow at about 0.81 MHz, 22 % off. The one-point tt file was 2.2 % off in f3db and 0.6 dB at 32 MHz at 60 C and 1.9 V.
+     - Serious
+     - model/parameters/tt.txt, slow.txt and fast.txt each hold five points of one process corner (27 C and 1.8 V, and -40 and 85 C at 1.62 and 1.98 V), measured by the model bench (`make model-parameters`). The model interpolates linearly in the triangle of points that holds its temperature and supply, within that one file.
+     - the project rows model_f3db_edge (tt at -40 C and 1.62 V, 0.50 %) and model_f3db_between (tt at 60 C and 1.9 V, 0.48 %), at most 3 %; test_interpolation_between_points
+   * - 39
+     - The macro has no Liberty view (plan review finding 24)
+     - An OpenROAD SoC flow with only SPICE, GDS, LEF and the model sees a black box: CLK is no clock sink, READY is untimed, and nothing marks EN and RST_N as asynchronous.
+     - Minor
+     - flow/liberty.py writes a Liberty view of the macro at slow, typical and fast in `make`: the LEF's pins with their directions, the logic pins' capacitance, CLK as a clock with the CLK to READY arc from OpenSTA on the routed sequencer's netlist and parasitics, and EN and RST_N as asynchronous inputs with no arcs.
+     - `signoff run signoff/siklo_liberty.toml` (liberty check passed, logic and arcs open as 'tool:' rows in signoff/pending), and tests/test_liberty.py, in which OpenSTA times the view in an SoC-style wrapper at every corner and holds the CLK to READY path to the view's table
+   * - 40
+     - The datasheet's compile commands did not work (model case 1)
+     - Verilator with `--binary --timing` stopped on WIDTHEXPAND at the TRIM assignment and on TIMESCALEMOD in the datasheet's file order, and both simulators needed the kit's primitives.v, which the datasheet did not name.
+     - Minor
+     - The model casts TRIM explicitly and model/rational.sv has its own timescale, so no warning needs switching off. The datasheet gives the exact commands for Icarus and Verilator.
+     - test_datasheet_commands_build_a_chip_testbench, which takes the commands from doc/datasheet.md and runs them on tests/cases/siklo_tb.sv in both simulators
+   * - 41
+     - A false warning on every EN rise (model case 2)
+     - Icarus 13 read `$isunknown` on the concatenation of three known sequencer bits as unknown, so "EN rose with the sequencer unknown" fired on every burst, in the project's own testbenches too.
+     - Minor
+     - Each bit is tested on its own.
+     - test_sequencer_warning_only_on_a_bad_start (no warning on a good start, the warning on a bad one)
+   * - 42
+     - The model missed a reset held from time zero (model case 3)
+     - With RST_N and EN low from time zero, as the SoC's power-on reset holds them, READY stayed unknown in Icarus, and in Verilator the clamp stayed open through BIAS.
+     - Serious
+     - The model holds the sequencer's own EN and RST_N high for its first picosecond, so that a level low at time zero reaches the flops as an edge in both simulators. rtl/sequencer.sv is unchanged.
+     - test_start_from_power_on_reset_is_alike (READY low, the clamp closed in BIAS, READY rising at the same time in both simulators)
+   * - 43
+     - Broken conditions passed silently (model case 4)
+     - IREF open gave READY with the outputs at 2 nV, TRIM unknown gave code 0, a TRIM change in a burst retuned the filter, CLK stopped with EN high held READY low for ever, and IREF at 4 uA, at 25 uA or arriving 0.5 us after EN gave no sign.
+     - Serious
+     - The model checks the datasheet's conditions and names the rule that a testbench broke, once a rule and burst, as a `$warning` that both simulators carry on after. Where the transistors would fail, the outputs fail visibly too.
+     - test_broken_rule_is_named (every rule broken on tests/cases/siklo_rules.sv and its message read, a good run printing none) and test_rule_runs_alike
+   * - 44
+     - No clipping and no supply current (model case 5)
+     - 1 mA into INP gave 3.49 V on a 1.8 V supply.
+     - Minor
+     - Each op amp clips inside the network at the levels that the model bench reads on the transistors (V1 for OA1, the outputs for OA2), and idd gives the supply current of each state.
+     - test_overload_clips_and_recovers, test_supply_current_by_state, and the project row overload_recovery on the transistors (1.61 us worst)
+   * - 45
+     - The powered-down model kept integrating (model case 7)
+     - While EN was low the network still stepped the DAC current, and the common mode rose in BIAS as a lag from the start, while the transistors sit near 0 V for about 0.2 us and overshoot.
+     - Minor
+     - The network is reset and not stepped in OFF, as the closed clamp holds C1 and C2. The common mode waits t_bias_delay and then follows tau_bias, both measured by the model bench. The datasheet says that the overshoot is left out.
+     - test_powered_down_network_holds_no_state, test_bias_waits_then_lags
+   * - 46
+     - Ports, units and supply were not stated (model case 8)
+     - The ports are SystemVerilog real in amperes and volts and PARAMETERS is a path from the simulator's working directory, which the datasheet did not say, and the model had no supply pins, so a testbench could release RST_N before VDD was in range.
+     - Minor
+     - vdd and vss are real inputs, checked while EN is high and against RST_N at power-up, and the datasheet maps every port to its pin with direction, type and unit.
+     - test_port_table_matches_the_model, and the supply_low, supply_high and power_on cases of test_broken_rule_is_named

@@ -1,5 +1,7 @@
 // Rational transfer function as pole-residue sections, stepped by the pre-warped bilinear transform.
 
+`timescale 1ns / 1ps
+
 module rational #(
     parameter int SIZE = 16
 );
@@ -15,6 +17,7 @@ module rational #(
   real a_re[SIZE], a_im[SIZE], g_re[SIZE], g_im[SIZE];
   real state_re[SIZE], state_im[SIZE];
   real weight[SIZE];
+  int  slowest;  // section nearest the origin, which holds the amplifier's large-signal state
   real last_input;
   real gain;     // coefficient of the present input
   real history;  // output part fixed by past inputs
@@ -38,7 +41,10 @@ module rational #(
   task automatic discretise(input real k);
     real den_re, den_im, den, num_re, num_im;
     gain = direct;
+    slowest = 0;
     for (int i = 0; i < count; i++) begin
+      if (pole_re[i] * pole_re[i] + pole_im[i] * pole_im[i] <
+          pole_re[slowest] * pole_re[slowest] + pole_im[slowest] * pole_im[slowest]) slowest = i;
       den_re = k - pole_re[i];
       den_im = -pole_im[i];
       den = den_re * den_re + den_im * den_im;
@@ -74,6 +80,15 @@ module rational #(
       history = history + weight[i] * (a_re[i] * next_re - a_im[i] * next_im + g_re[i] * u);
     end
     last_input = u;
+  endtask
+
+  // SATURATION
+  // Moves the last output by delta through the slowest section, so that a clipped amplifier
+  // leaves its overload from the clipped level instead of from a wound-up integrator.
+  task automatic shift(input real delta);
+    if (count == 0) return;
+    state_re[slowest] = state_re[slowest] + delta / weight[slowest];
+    history = history + a_re[slowest] * delta;
   endtask
 
 endmodule

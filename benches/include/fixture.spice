@@ -8,23 +8,26 @@ RDAC PIN VSS 1meg
 .ends dac_port
 
 * Bench reference: 10 uA from a source of 10 MOhm and 1 pF
+.param iref=10u
 .subckt reference IREF VSS
-IREF VSS IREF 10u
+IREF VSS IREF {iref}
 RREF IREF VSS 10meg
 CREF IREF VSS 1p
 .ends reference
 
 * The same reference switched on from zero at DELAY
 .subckt reference_from IREF VSS delay=1u
-IREF VSS IREF pwl(0 0 {delay} 0 {delay+1n} 10u)
+IREF VSS IREF pwl(0 0 {delay} 0 {delay+1n} {iref})
 RREF IREF VSS 10meg
 CREF IREF VSS 1p
 .ends reference_from
 
 * Output load: 20 kOhm differential and 2 pF a side
+* `signoff sim ... --at load_r=10k --at load_c=5p` tries another.
+.param load_r=20k load_c=2p
 .subckt load OUTP OUTN VSS
-RLOAD OUTP OUTN 20k
-CLP OUTP VSS 2p
-CLN OUTN VSS 2p
+RLOAD OUTP OUTN {load_r}
+CLP OUTP VSS {load_c}
+CLN OUTN VSS {load_c}
 .ends load
 

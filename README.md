@@ -1,8 +1,8 @@
 # SIKLO
 
-SIKLO is a hard macro for SKY130 that filters the transmit DAC of a narrowband radio SoC. It takes the differential output current of a current-steering DAC and turns it into 1 Vppd with a second-order Butterworth low-pass response at 1 MHz. It is one top cell of 1223 x 345 um (4.22e5 um^2) with its LEF, a schematic that netgen matches to the layout, a real-number model and a datasheet. Inside it are a fully differential two-integrator active-RC biquad with RFB = 5 kOhm, so 100 uA of peak differential current gives 1 Vppd, and a SystemVerilog wake-up sequencer routed by the kit's OpenROAD flow. Two folded-cascode Miller op amps with native NMOS input pairs, a resistive-sense CMFB for each, a cascoded bias block, a transmission-gate clamp and a 3-bit capacitor trim make up the analog core.
+SIKLO is a hard macro for SKY130 that filters the transmit DAC of a narrowband radio SoC. It takes the differential output current of a current-steering DAC and turns it into 1 Vppd with a second-order Butterworth low-pass response at 1 MHz. It is one top cell of 1223 x 345 um (4.22e5 um^2) with its LEF, Liberty views of its pins at slow, typical and fast, a schematic that netgen matches to the layout, a real-number model with parameter files for each process corner, and a datasheet (doc/datasheet.md) that gives the conditions an integrator must meet. Inside it are a fully differential two-integrator active-RC biquad with RFB = 5 kOhm, so 100 uA of peak differential current gives 1 Vppd, and a SystemVerilog wake-up sequencer routed by the kit's OpenROAD flow. Two folded-cascode Miller op amps with native NMOS input pairs, a resistive-sense CMFB for each, a cascoded bias block, a transmission-gate clamp and a 3-bit capacitor trim make up the analog core.
 
-Between bursts the macro is powered down. On EN the sequencer turns the bias on while the clamp shorts C1 and C2, so both op amps settle as followers with no integrator state. It then releases the clamp and the output settles as the filter's own step response, and READY follows 58 CLK cycles (3.6 us) after EN.
+Between bursts the macro is powered down. On EN the sequencer turns the bias on while the clamp shorts C1 and C2, so both op amps settle as followers with no integrator state. It then releases the clamp and the output settles as the filter's own step response, and READY follows 58 CLK cycles after EN, 3.54 us at every corner on the extracted macro (macro_ready_time row).
 
 ```
                   channel of met4 tracks: V1, OUT, VCM, bias currents
@@ -18,7 +18,7 @@ Between bursts the macro is powered down. On EN the sequencer turns the bias on 
 
 ## Results
 
-Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. In siklo.toml signoff labels the rows whose benches include the sequencer's kit cells "schematic" and the others "configured". The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
+Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The Liberty views are judged by signoff/siklo_liberty.toml, which gave SIGNOFF OPEN when run whole (`make liberty-signoff`, 15 min 43 s): OpenSTA and Yosys read the views and their pins, area, conditions and tables agree, while signoff's logic and arcs checks cannot judge this macro and stand in signoff/pending as 'tool:' rows, with tests/test_liberty.py in their place. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. signoff's labels need reading for this tree. In siklo.toml the [library] lists stage1, stage2 and bias with their layouts, so every row simulates their extractions. signoff still calls a row "met on the schematic" when its bench also holds kit cells (the sequencer's cells or its input buffers) as their SPICE, and ends each `signoff sim` log with "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2" for the same reason, while a row whose bench holds no kit cell is "configured". Both mean the extracted blocks here. In the drawn configurations "layout" means the extracted block or macro. doc/values.csv keeps signoff's label in its netlist column and says what was simulated in its source column. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -44,16 +44,19 @@ Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for
 | Bias outputs against the current into IREF, drawn bias block (%) | within 5 (own row) | 0.003 | 0.08 | 0.05 |
 | Supply current at release after a supply ramp (% of settled) | at least 95 | 100.2 | 100.2 | 100.2 |
 | Output CM error at release after a supply ramp (mV) | at most 50 | 5.9 | 34.0 | 31.0 |
-| Smallest tail voltage of any pair (V) | at least 0.2 (own row) | 0.66 | 0.50 | 0.82 |
+| Smallest tail voltage of any pair, DAC common mode 0, 50 and 60 uA (V) | at least 0.2 (own row) | 0.62 | 0.46 | 0.78 |
 | Charge left on C1 or C2 at the end of BIAS (mV) | at most 100 (own row) | 21 | 24 | 16 |
 | Model f3db against the transistors, same corner and code (%) | at most 3 | 0.48 | 0.09 | 0.80 |
 | Model f3db at the picked trim code (MHz) | 0.9 to 1.1 (own row) | 1.007 | 1.070 | 0.976 |
+| Model f3db with the shipped tt file, at -40 C and 1.62 V / at 60 C and 1.9 V, against the transistors (%) | at most 3 (own rows) | 0.50 / 0.48 | | |
+| Recovery from 5 us at twice full scale, to 1 % (us) | at most 5 (own row) | 1.39 | 1.61 | 1.18 |
+| Supply rejection, differential, 100 kHz / 16 MHz, least of 10 mismatch samples (dB) | at least 60 / 40 (stretch, own rows) | 66.2 / 49.6 | | |
 | Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
 | Routed sequencer: violations / worst slack at slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.206 | | |
 
 The macro rows simulate the whole drawn macro, extracted, driven by EN, CLK and RST_N sources through kit buffers (benches/macrowake.sp). EN to READY is 57 CLK cycles there, because EN rises while CLK is high and the clock gate passes that edge. When EN just misses an edge it is 58 cycles plus up to one period, at most 3.69 us plus the output delay. The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus, and from the kit's OpenROAD flow, which times the routed sequencer on its extracted parasitics. Each runs once, without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
 
-The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. The three were last run with every block extracted, before the sequencer counts and the stage channels changed, and were not run again on this tree. Every crossing met every row, with THD at worst -88.3 dBc, noise 39.5 uVrms and release to 1 % in 1.42 us. With 300 mismatch samples at each corner the offset's 3-sigma band was at worst -7.6 to 8.6 mV (slow). signoff/pending, which CI prints, holds two planted circuit faults made to the schematic alone, which the rows on the drawn and extracted netlist no longer catch: clamp_standard_nmos, which LVS catches in both drawn stages, and rff_length, which LVS catches in stage2 (rff_length_lvs) and the f3db_shift row catches as rff_length_shift, while the same slip made to the schematic and the layout script together is rff_length_drawn and is caught by the model_f3db_trimmed row.
+The corner crossings (doc/crossings.md), the Monte Carlo record (doc/montecarlo.md), the supply rejection (doc/psrr.md), the integration limits (doc/integration.md) and the model's speed against ngspice (doc/model_speed.md) are runs outside CI, each with its command. The last three ran on this tree. The crossings and the Monte Carlo record ran with every block extracted, before the sequencer counts and the stage channels changed, and were not run again. Every crossing met every row, with THD at worst -88.3 dBc, noise 39.5 uVrms and release to 1 % in 1.42 us. With 300 mismatch samples at each corner the offset's 3-sigma band was at worst -7.6 to 8.6 mV (slow). signoff/pending, which CI prints, holds two planted circuit faults made to the schematic alone, which the rows on the drawn and extracted netlist no longer catch: clamp_standard_nmos, which LVS catches in both drawn stages, and rff_length, which LVS catches in stage2 (rff_length_lvs) and the f3db_shift row catches as rff_length_shift, while the same slip made to the schematic and the layout script together is rff_length_drawn and is caught by the model_f3db_trimmed row.
 
 ## The macro
 
@@ -106,12 +109,15 @@ The areas are signoff's figures from the runs of those configurations, and each 
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with numpy, scipy and pytest, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off.
+The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off. The two commands below do all the rest of the set-up.
 
-- `make` builds the sequencer for d_cosim and its gate-level netlist, runs the kit's OpenROAD flow on the sequencer into build/seq/orfs and converts its netlist, draws stage1, stage2, the bias block and the macro with its LEF into build/layout/, runs every bench at the typical corner and writes the results table to build/results.md.
-- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on signoff/siklo.toml, stage1.toml, stage2.toml, bias.toml and siklo_macro.toml.
+- `make` first makes the project's Python venv in build/venv (numpy, scipy and pytest from PyPI, because the machine's python3 has numpy alone), then builds the sequencer for d_cosim and its gate-level netlist, runs the kit's OpenROAD flow on the sequencer into build/seq/orfs, draws stage1, stage2, the bias block and the macro with its LEF into build/layout/, writes the macro's Liberty views there, runs every bench at the typical corner one after the other and writes the results table to build/results.md. On a fresh clone of this tree with an empty HOME it took 1355 s (8 cores, shared with other runs), most of it in the benches, one at a time.
+- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on every configuration in signoff/, siklo and siklo_macro side by side. The Liberty configuration runs there with `--only lock,liberty`, because signoff's logic and arcs checks cannot judge this macro (signoff/pending) and spend about 16 minutes of ngspice on the whole extracted macro before they stop. `make liberty-signoff` runs that configuration whole.
+- `make test` runs the tests in tests/ with pytest: the measurement code, the model in Icarus and Verilator with the datasheet's own commands, the sequencer, the antenna check and the Liberty view.
+- One bench at one corner, after `make build`: `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/siklo.toml tone --corner tt`. The benches' Python steps run `python3`, so the venv must come first on PATH. Each run leaves its deck, log and table in build/signoff/siklo.sim.BENCH/.
+- PYTHON_EXE names a Python that has KLayout's module (`make plot` draws the layout pictures with it). It defaults to python3.
 - `make antenna` runs Magic's antenna check (the kit's rules, which signoff does not run) on the GDS of every cell in ANTENNA_CELLS with layout/antenna.py. It prints each violation and the count for each cell, and it fails on any violation or on a report that it cannot read.
-- `make crossings`, `make montecarlo` and `make model-speed` run the records that CI does not, and write doc/crossings.md, doc/montecarlo.md and doc/model_speed.md with their commands. `make model-parameters` runs the model bench at every corner and writes model/parameters/.
+- `make crossings`, `make montecarlo`, `make model-speed` and `make integration` run the records that CI does not, and write doc/crossings.md, doc/montecarlo.md, doc/model_speed.md and doc/integration.md with their commands. `make model-parameters` runs the model bench for each process corner at 27 C and 1.8 V and at the corner's four supply and temperature points, and writes model/parameters/.
 - `make curves` draws the datasheet's curves with benches/plots.py in a venv of its own with matplotlib, and `make plot` draws the labelled layout pictures in doc/ from the GDS with layout/plot.py.
 
 ## Layout of the repository
@@ -120,10 +126,10 @@ The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, Ope
 |---|---|
 | circuits/ | hand-written SPICE, one block a file: bias, ota1, ota2, cmfb, clamp, capbank, stage1, stage2, siklo_core and the macro siklo_macro, and the routed sequencer's netlist sequencer_routed (generated by flow/gl2spice.py) |
 | rtl/ | the sequencer and its d_cosim wrapper |
-| model/ | the real-number SystemVerilog model of the macro, its pole-residue sections, and its parameter files for tt, slow and fast (generated by `make model-parameters`) |
-| flow/ | the Yosys scripts and the converter that write the synthesised and the routed sequencer over the kit's cell netlists, and the sequencer's OpenROAD flow with its pin placement (flow/seqflow) |
+| model/ | the real-number SystemVerilog model of the macro, its pole-residue sections, and its parameter files for tt, slow and fast, five supply and temperature points each (generated by `make model-parameters`) |
+| flow/ | the Yosys scripts and the converter that write the synthesised and the routed sequencer over the kit's cell netlists, the sequencer's OpenROAD flow with its pin placement (flow/seqflow), and the generator of the macro's Liberty views (flow/liberty.py) |
 | layout/ | the Magic Tcl scripts that draw the blocks from the kit's device generators and assemble stage1, stage2 and the macro, the driver that writes each GDS and the macro's LEF, the antenna check, the PNG plotter and the P/N capacitance reader |
-| benches/ | ngspice decks, the trim search, the model bench and its testbenches, the sequencer's testbench and flow script, the bench fixtures, the curves and the records outside CI |
+| benches/ | ngspice decks, the trim search, the model bench, the off-corner model bench and the model's testbenches, the sequencer's testbench and flow script, the bench fixtures, the curves, the records outside CI, and the script that copies signoff's values into doc/ with their source |
 | measure/ | THD, -3 dB frequency, settling, vector-fitting and step-response measurements, with tests in tests/ |
-| signoff/ | the configurations of the analog core with its model (siklo), of the drawn macro (siklo_macro) and of the drawn stage1, stage2 and bias block, the copies of the locked limits, the limits of stage2 and bias, and the pending list |
-| doc/ | datasheet, design review, design failures, the records outside CI, the curves and layout picture, and the values of the last sign-off run |
+| signoff/ | the configurations of the analog core with its model (siklo), of the drawn macro (siklo_macro), of the macro's Liberty views (siklo_liberty) and of the drawn stage1, stage2 and bias block, the copies of the locked limits, the limits of stage2 and bias, and the pending list |
+| doc/ | datasheet, design review, design failures, the records outside CI (crossings, Monte Carlo, supply rejection, integration limits, model speed), the curves and layout pictures, and the values of the last sign-off run with their source (written by `make values`) |

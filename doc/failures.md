@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while the design was built, with its cause and the fix. Figures are from schematic simulations unless an entry names an extraction. Where an entry names the design deck, that was a working deck with the op amps, their CMFB and plain R and C in place of the kit's passives, run once per corner with `signoff sim` and not kept. The block decks of the clamp were kept outside the repository too.
+Each entry is a failure met while the design was built, with its cause and the fix. The entries follow the order of the work, so the early ones, met before any block was drawn, give figures from schematic simulations, and the later ones name the extraction or layout run that they come from. An entry that names neither is a schematic figure. Where an entry names the design deck, that was a working deck with the op amps, their CMFB and plain R and C in place of the kit's passives, run once per corner with `signoff sim` and not kept. The block decks of the clamp were kept outside the repository too.
 
 ## CMFB error amplifier with no drain voltage
 
@@ -86,7 +86,7 @@ The kit's MIM generator clamps w and l at 30 um, while OA1's Miller capacitors a
 
 ## Model held in reset from time zero
 
-The first model testbench held EN low from time zero and raised it later. READY never rose, and the Icarus run went on until it was stopped by hand. The sequencer resets on a falling edge of EN and RST_N, and a level that is low from time zero gives no edge, so the count stayed unknown. Every testbench of the model now starts with EN and RST_N high and drops them after 1 ns, and the datasheet asks the same of chip simulations.
+The first model testbench held EN low from time zero and raised it later. READY never rose, and the Icarus run went on until it was stopped by hand. The sequencer resets on a falling edge of EN and RST_N, and a level that is low from time zero gives no edge, so the count stayed unknown. The testbenches then started with EN and RST_N high and dropped them after 1 ns, which an SoC's power-on reset does not do. With both low from time zero READY stayed unknown in Icarus, and Verilator, which starts its flops at 0, left the clamp open through BIAS. The model now holds the sequencer's own EN and RST_N high for its first picosecond, so a level low at time zero reaches the flops as an edge in both simulators (test_start_from_power_on_reset_is_alike). Without that hold the same testbench still shows both faults.
 
 ## Icarus and the model's parameter file
 
@@ -157,3 +157,23 @@ The flow first took clkdlybuf4s15_1 for the sequencer's port buffers. Magic's fu
 With the routed sequencer's netlist as transistors in the wakeup bench at tt, the count jumped from 15 to 20 at the edge that released the clamp, and READY rose 4 cycles early (EN to READY 3.29 us instead of 3.54 us). ngspice had stepped over the whole clock edge in one 0.37 ns step. We tried three settings on that netlist, which has no wire loads. A 0.25 ns largest step (5 times as long) and `.options reltol=3e-4` or `trtol=1` gave 3.54 us at tt. At the fast corner, with signoff's own start-up file, reltol=3e-4 gave 3.73 us, `chgtol=1e-16` gave 3.79 us and `chgtol=1e-17` 3.48 us, each with counts lost or repeated at different edges. Only chgtol=1e-16 with reltol=3e-4 gave 3.54 us there. So the result hung on the tolerances, and we did not find out whether the netlist without its wires is itself near a hold race at fast.
 
 The extracted macro, whose sequencer carries the flow's wiring, counted right at tt with the default tolerances, and at every corner with reltol=3e-4 and with chgtol=1e-16 (3.54 us each time, `signoff sim signoff/siklo_macro.toml macrowake`). The macrowake bench runs at reltol=3e-4, and its row macro_ready_time holds EN to READY between 3.4 and 4.0 us, so a slipped count fails. The wakeup bench of signoff/siklo.toml keeps the RTL sequencer through d_cosim, whose count is exact. The idle bench takes the routed netlist, where the logic holds still with EN low.
+
+## EN edge on a model step
+
+When EN rose exactly on one of the model's 0.5 ns steps, the rule checks depended on which of the two events ran first. In one order the TRIM check compared against the previous burst's code, and in the other an EN rise from X was taken for EN high since time zero. A burst now starts at the first step that sees EN high after a step that saw it low, or after a counted rise, and only CLK edges after that start are judged.
+
+## OA1's clipping level taken from the outputs
+
+The model first clipped V1 at the output's levels about the common mode, since both op amps have the same output stage. At DC V1 is 1.41 times the output (RFF/R1), and the transistors' V1 swings from 0.02 to 1.76 V at tt while the outputs stop at 0.49 and 1.46 V, because OA1 reaches its level first and the loop then sets the outputs. With the output's levels the model clipped V1 at about 1.16 times full scale instead of 1.6. The model bench now writes OA1's own levels (v1_max, v1_min) beside the outputs', and the model clips each op amp at its own.
+
+## Output fold-back past full scale
+
+Past about 1.6 times full scale OA1 saturates, the first integrator's loop opens, and the output folds back: 5 us at twice full scale leaves 0.52 V differential at tt, less than the 0.8 V reached just before (overload bench). The filter recovers within 1.2 to 1.6 us when the drive returns. We kept the circuit and state the behaviour in the datasheet, and the model leaves the fold-back out.
+
+## Bias lag test on the model's step
+
+test_bias_waits_then_lags compared the model's output common mode with the delayed lag at 250 ns, exactly where the delay ends. With the measured lag of 36 ns at tt a sample half a step late read 14 mV against 0, over the 4 mV tolerance. The test now accepts the curve between the sample's time and half a step later.
+
+## A fresh machine without scipy
+
+On a fresh clone plain `make` stopped at the tone bench, because the machine's python3 has numpy but not scipy or pytest, and the venv that held them was made only by .ci/run. The Makefile now makes build/venv itself and puts it first on PATH for every Python step and every signoff run that it starts.

@@ -4,6 +4,6 @@ The burst bench's stimulus (half-scale DC until READY, then a full-scale 200 kHz
 
 | Simulator | Run (s) | Build (s) | Ratio to ngspice | ready_us | vout_vppd |
 |---|---|---|---|---|---|
-| ngspice, transistors (extracted stage1, stage2 and bias) | 321.02 |  | 1.0 | 7.0392 | 0.9997 |
-| Icarus, real-number model with tt parameters | 16.31 | 0.1 | 19.7 | 7.0377 | 0.9999 |
-| Verilator, real-number model with tt parameters | 0.20 | 12.4 | 1608.3 | 7.0377 | 0.9999 |
+| ngspice, transistors (extracted stage1, stage2 and bias) | 222.43 |  | 1.0 | 3.5392 | 0.9997 |
+| Icarus, real-number model with tt parameters | 15.45 | 0.1 | 14.4 | 3.5377 | 0.9999 |
+| Verilator, real-number model with tt parameters | 0.10 | 20.1 | 2135.7 | 3.5377 | 0.9999 |
