@@ -17,7 +17,7 @@ LIBERTY_CONFIG := signoff/siklo_liberty.toml
 MACRO_CONFIG := signoff/siklo_macro.toml
 ROUTED := $(SEQ)/orfs/results/sky130hd/sequencer/base
 
-.PHONY: all build seq gl routed layout liberty plot curves results test antenna check crossings montecarlo psrr model-speed model-parameters integration values liberty-signoff clean
+.PHONY: all build seq gl routed layout liberty plot curves results test antenna check crossings montecarlo psrr model-speed model-parameters integration values clean
 
 all: results
 
@@ -163,25 +163,21 @@ antenna: $(ANTENNA_CELLS:%=$(LAYOUT)/%.gds)
 		python3 layout/antenna.py $(LAYOUT)/$$cell.gds --work build/antenna/$$cell --rcfile $(MAGICRC) || status=1; \
 	done; exit $$status
 
-# The macro's wake-up bench keeps three cores busy for about ten minutes, so it runs beside the
-# core's configuration. The Liberty configuration's logic and arcs checks cannot judge the macro
-# (signoff/pending) and spend about 16 minutes of ngspice on the whole extracted macro before they
-# stop, so CI runs the checks that judge it and liberty-signoff runs the whole configuration.
+# The macro's wake-up bench and the Liberty configuration's logic runs each keep three cores busy
+# for ten to fifteen minutes, so both run beside the core's configuration.
 check: test
 	@$(MAKE) --no-print-directory antenna
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@status=0; \
 	signoff run $(MACRO_CONFIG) -j 3 > build/siklo_macro.check.log 2>&1 & macro=$$!; \
-	signoff run $(CONFIG) -j 5 || status=1; \
+	signoff run $(LIBERTY_CONFIG) -j 3 > build/siklo_liberty.check.log 2>&1 & liberty=$$!; \
+	signoff run $(CONFIG) -j 4 || status=1; \
 	wait $$macro || status=1; \
-	cat build/siklo_macro.check.log; \
+	wait $$liberty || status=1; \
+	cat build/siklo_macro.check.log build/siklo_liberty.check.log; \
 	for config in $(filter-out $(MACRO_CONFIG),$(DRAWN_CONFIGS)); do signoff run $$config || status=1; done; \
-	signoff run $(LIBERTY_CONFIG) --only lock,liberty || status=1; \
 	exit $$status
-
-liberty-signoff: build
-	signoff run $(LIBERTY_CONFIG)
 
 # VALUES OF THE LAST SIGN-OFF RUN
 values:

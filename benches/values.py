@@ -11,7 +11,7 @@ from pathlib import Path
 EXTRACTED = "extracted stage1, stage2 and bias, sequencer as RTL or kit-cell SPICE"
 SOURCES = {
     "model": "real-number model against the extracted stage1, stage2 and bias",
-    "modelpoint": "shipped model parameter files against the extracted stage1, stage2 and bias",
+    "model_point": "shipped model parameter files against the extracted stage1, stage2 and bias",
     "seqtest": "RTL sequencer in Icarus",
     "seqflow": "routed sequencer timed by OpenROAD on its extracted parasitics",
     "macrowake": "extracted macro with the routed sequencer as transistors",

@@ -18,7 +18,7 @@ Between bursts the macro is powered down. On EN the sequencer turns the bias on 
 
 ## Results
 
-Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The Liberty views are judged by signoff/siklo_liberty.toml, which gave SIGNOFF OPEN when run whole (`make liberty-signoff`, 15 min 43 s): OpenSTA and Yosys read the views and their pins, area, conditions and tables agree, while signoff's logic and arcs checks cannot judge this macro and stand in signoff/pending as 'tool:' rows, with tests/test_liberty.py in their place. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. signoff's labels need reading for this tree. In siklo.toml the [library] lists stage1, stage2 and bias with their layouts, so every row simulates their extractions. signoff still calls a row "met on the schematic" when its bench also holds kit cells (the sequencer's cells or its input buffers) as their SPICE, and ends each `signoff sim` log with "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2" for the same reason, while a row whose bench holds no kit cell is "configured". Both mean the extracted blocks here. In the drawn configurations "layout" means the extracted block or macro. doc/values.csv keeps signoff's label in its netlist column and says what was simulated in its source column. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
+Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The Liberty views are judged by signoff/siklo_liberty.toml, which gave SIGNOFF OPEN (`signoff run signoff/siklo_liberty.toml`, 15 min 43 s in the work tree): OpenSTA and Yosys read the views and their pins, area, conditions and tables agree, while signoff's logic and arcs checks cannot judge this macro and stand in signoff/pending as 'tool:' rows, with tests/test_liberty.py in their place. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. signoff's labels need reading for this tree. In siklo.toml the [library] lists stage1, stage2 and bias with their layouts, so every row simulates their extractions. signoff still calls a row "met on the schematic" when its bench also holds kit cells (the sequencer's cells or its input buffers) as their SPICE, and ends each `signoff sim` log with "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2" for the same reason, while a row whose bench holds no kit cell is "configured". Both mean the extracted blocks here. In the drawn configurations "layout" means the extracted block or macro. doc/values.csv keeps signoff's label in its netlist column and says what was simulated in its source column. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -112,7 +112,7 @@ The areas are signoff's figures from the runs of those configurations, and each 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off. The two commands below do all the rest of the set-up.
 
 - `make` first makes the project's Python venv in build/venv (numpy, scipy and pytest from PyPI, because the machine's python3 has numpy alone), then builds the sequencer for d_cosim and its gate-level netlist, runs the kit's OpenROAD flow on the sequencer into build/seq/orfs, draws stage1, stage2, the bias block and the macro with its LEF into build/layout/, writes the macro's Liberty views there, runs every bench at the typical corner one after the other and writes the results table to build/results.md. On a fresh clone of this tree with an empty HOME it took 1355 s (8 cores, shared with other runs), most of it in the benches, one at a time.
-- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on every configuration in signoff/, siklo and siklo_macro side by side. The Liberty configuration runs there with `--only lock,liberty`, because signoff's logic and arcs checks cannot judge this macro (signoff/pending) and spend about 16 minutes of ngspice on the whole extracted macro before they stop. `make liberty-signoff` runs that configuration whole.
+- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on every configuration in signoff/, siklo and siklo_macro side by side. The Liberty configuration runs beside them too, because signoff's logic and arcs checks simulate the whole extracted macro for about 16 minutes before they stop (they cannot judge this macro, signoff/pending).
 - `make test` runs the tests in tests/ with pytest: the measurement code, the model in Icarus and Verilator with the datasheet's own commands, the sequencer, the antenna check and the Liberty view.
 - One bench at one corner, after `make build`: `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/siklo.toml tone --corner tt`. The benches' Python steps run `python3`, so the venv must come first on PATH. Each run leaves its deck, log and table in build/signoff/siklo.sim.BENCH/.
 - PYTHON_EXE names a Python that has KLayout's module (`make plot` draws the layout pictures with it). It defaults to python3.

@@ -46,7 +46,7 @@ The logic pins are CMOS at VDD. EN, RST_N and CLK each drive one sky130_fd_sc_hd
 | RST_N | 5.09 | 4.90 | 5.20 | as EN |
 | TRIM0, TRIM1, TRIM2 | 221, 285, 377 | 220, 282, 371 | 223, 286, 380 | charge over swing of each pin in ngspice on the extracted macro, with EN low |
 
-The figures are those of the Liberty views (flow/liberty.py, from `make`). READY may drive at most 127 fF at tt, 55 fF at slow and 183 fF at fast (the max_capacitance of buf_1 in the kit's Liberty of each corner).
+The figures are those of the Liberty views (flow/liberty.py, from `make`), on the extracted macro and the routed sequencer's extracted parasitics. READY may drive at most 127 fF at tt, 55 fF at slow and 183 fF at fast (the max_capacitance of buf_1 in the kit's Liberty of each corner).
 
 ## Liberty views
 
@@ -60,7 +60,7 @@ The arc comes from the routed sequencer's own timing: OpenSTA times the flow's f
 | slow (ss_n40C_1v60) | 1.82 ns | 0.16 ns | 1.71 to 3.25 ns |
 | fast (ff_100C_1v95) | 0.62 ns | 0.06 ns | 0.57 to 1.61 ns |
 
-The views are judged by `signoff run signoff/siklo_liberty.toml`. OpenSTA and Yosys read them, and their conditions, pins, area and tables agree with the LEF. signoff's logic and arcs checks cannot judge this macro (signoff/pending), so tests/test_liberty.py times the views in a small SoC wrapper instead: a flop of the SoC drives EN, another captures READY at 16 MHz, and the test holds the CLK to READY path to the view's table. The views are faster than the transistors. An ngspice run on the extracted macro at tt during the design (0.1 ns CLK transition and 5.4 fF, not kept) gave 1.05 ns of delay and 0.14 ns of transition where the view gives 0.91 and 0.09 ns, and signoff's logic runs of the configuration while it still walked the wake-up put READY 14 % later than the view at tt, 1 % at slow and 27 % at fast. READY has about 61 ns of slack at 16 MHz, so an SoC is not at risk, but the tables are not within 5 % of the transistors.
+The views are judged by `signoff run signoff/siklo_liberty.toml`. OpenSTA and Yosys read them, and their conditions, pins, area and tables agree with the LEF. signoff's logic and arcs checks cannot judge this macro (signoff/pending), so tests/test_liberty.py times the views in a small SoC wrapper instead: a flop of the SoC drives EN, another captures READY at 16 MHz, and the test holds the CLK to READY path to the view's table. The views are faster than the transistors. An ngspice run on the extracted macro at tt during the design (0.1 ns CLK transition and 5.4 fF, not kept) gave 1.05 ns of delay and 0.14 ns of transition where the view gives 0.91 and 0.09 ns, and signoff's logic runs of signoff/siklo_liberty.toml, which walk the wake-up, put READY 14 % later than the view at tt, 1 % at slow and 27 % at fast. READY has about 61 ns of slack at 16 MHz, so an SoC is not at risk, but the tables are not within 5 % of the transistors.
 
 ## Conditions of use
 
@@ -71,11 +71,11 @@ The macro works as the results below say only under these conditions. The real-n
 | Supply VDD - VSS | 1.62 to 1.98 V while EN is high | every row, at 1.62 V (slow) and 1.98 V (fast) |
 | RST_N | held low by the SoC's power-on reset until VDD is in range | startup_bias and startup_cm rows (VDD ramped over 20 us, RST_N released 1 us after) |
 | IREF | 9 to 11 uA into the pin, within 1 % of its final value at least 1 us before EN rises | burst, loops and tone benches at 9 and 11 uA at every corner (doc/integration.md), and the wakeup and burst benches, which start the reference from zero 1 us before EN |
-| IREF pin voltage | 0.66 (fast) to 0.76 V (slow), 0.70 V at tt, at 10 uA; the source must comply over it | tone bench operating point |
-| DAC common mode | 0 to 60 uA a pin, 50 uA nominal, each pin's current never negative | headroom row at 0, 50 and 60 uA; tone bench up to 61 uA at fast |
-| INP, INN DC level | 0.74 V at tt, 0.65 V at slow and 0.84 V at fast with 50 uA of common mode, lower by RFB times any extra common mode | model bench operating point |
+| IREF pin voltage | 0.66 (fast) to 0.76 V (slow), 0.70 V at tt, at 10 uA; the source must comply over it | tone bench operating point, E |
+| DAC common mode | 0 to 60 uA a pin, 50 uA nominal, each pin's current never negative | headroom row at 0, 50 and 60 uA; tone bench up to 61 uA at fast, E |
+| INP, INN DC level | 0.74 V at tt, 0.65 V at slow and 0.84 V at fast with 50 uA of common mode, lower by RFB times any extra common mode | model bench operating point, E |
 | DAC port | the benches assume 2 pF and 1 MOhm from each pin to VSS | every bench (benches/include/fixture.spice) |
-| Load | at most 5 pF from each output to VSS and at least 8 kOhm differential; the rows are taken at 20 kOhm and 2 pF | loops bench with larger loads (doc/integration.md) |
+| Load | at most 5 pF from each output to VSS and at least 8 kOhm differential; the rows are taken at 20 kOhm and 2 pF | loops bench with larger loads (doc/integration.md), E |
 | CLK | 16 MHz nominal, a period of 52 to 78 ns, 40 to 60 % duty cycle, running while EN is high; it may run or stop while EN is low | see Timing below |
 | EN | from a flop of the SoC, glitch-free | seqtest bench (0.5 and 5 ns pulses on EN end in a clean OFF or an unchanged READY) |
 | TRIM | static while EN is high, set while EN is low | trim procedure below |

@@ -164,16 +164,28 @@ When EN rose exactly on one of the model's 0.5 ns steps, the rule checks depende
 
 ## OA1's clipping level taken from the outputs
 
-The model first clipped V1 at the output's levels about the common mode, since both op amps have the same output stage. At DC V1 is 1.41 times the output (RFF/R1), and the transistors' V1 swings from 0.02 to 1.76 V at tt while the outputs stop at 0.49 and 1.46 V, because OA1 reaches its level first and the loop then sets the outputs. With the output's levels the model clipped V1 at about 1.16 times full scale instead of 1.6. The model bench now writes OA1's own levels (v1_max, v1_min) beside the outputs', and the model clips each op amp at its own.
+The model first clipped V1 at the output's levels about the common mode, since both op amps have the same output stage. At DC V1 is 1.41 times the output (RFF/R1), and the transistors' V1 swings from 0.02 to 1.76 V at tt while the outputs stop at 0.49 and 1.46 V (model bench on the extracted stage1, stage2 and bias), because OA1 reaches its level first and the loop then sets the outputs. With the output's levels the model clipped V1 at about 1.16 times full scale instead of 1.6. The model bench now writes OA1's own levels (v1_max, v1_min) beside the outputs', and the model clips each op amp at its own.
 
 ## Output fold-back past full scale
 
-Past about 1.6 times full scale OA1 saturates, the first integrator's loop opens, and the output folds back: 5 us at twice full scale leaves 0.52 V differential at tt, less than the 0.8 V reached just before (overload bench). The filter recovers within 1.2 to 1.6 us when the drive returns. We kept the circuit and state the behaviour in the datasheet, and the model leaves the fold-back out.
+Past about 1.6 times full scale OA1 saturates, the first integrator's loop opens, and the output folds back: 5 us at twice full scale leaves 0.52 V differential at tt, less than the 0.8 V reached just before (overload bench, `signoff sim signoff/siklo.toml overload --corner tt`, extracted stage1, stage2 and bias). The filter recovers within 1.2 to 1.6 us when the drive returns. We kept the circuit and state the behaviour in the datasheet, and the model leaves the fold-back out.
 
 ## Bias lag test on the model's step
 
-test_bias_waits_then_lags compared the model's output common mode with the delayed lag at 250 ns, exactly where the delay ends. With the measured lag of 36 ns at tt a sample half a step late read 14 mV against 0, over the 4 mV tolerance. The test now accepts the curve between the sample's time and half a step later.
+test_bias_waits_then_lags compared the model's output common mode with the delayed lag at 250 ns, exactly where the delay ends. With the lag of 36 ns that the model bench measured at tt, the model's sample half a step late read 14 mV against 0, over the 4 mV tolerance (pytest of tests/test_model.py). The test now accepts the curve between the sample's time and half a step later.
 
 ## A fresh machine without scipy
 
 On a fresh clone plain `make` stopped at the tone bench, because the machine's python3 has numpy but not scipy or pytest, and the venv that held them was made only by .ci/run. The Makefile now makes build/venv itself and puts it first on PATH for every Python step and every signoff run that it starts.
+
+## Output levels from a DC sweep
+
+The model bench first read the outputs' clipping levels from a DC sweep of the differential drive. Under signoff's ngbehavior=hsa every point of the sweep needed gmin stepping, and one corner took over 5 minutes, and a sweep also steps past the fold-back of OA1 without showing where it starts. The bench now ramps the drive in a transient (0 to +0.5 mA, back, to -0.5 mA and back over 41 us) and takes the extremes of V1 and the outputs.
+
+## Liberty views unlike the sign-off corners
+
+The kit has no standard-cell Liberty at 1.62 or 1.98 V, so views timed on the nearest kit files state 1.60 V, -40 C and 1.95 V, 100 C, and the first run of signoff/siklo_liberty.toml failed its conditions items against the macro's own corners. Each view now names the kit file it was timed on, and the configuration's corners are those files' conditions. The macro's rows stay at its own corners in the other configurations.
+
+## Liberty arc faster than the transistors
+
+The CLK to READY arc comes from OpenSTA on the flow's netlist and parasitics with the kit's Liberty. ngspice on the extracted macro gives more delay: 1.05 against 0.91 ns at tt (0.1 ns CLK transition, 5.4 fF, a design run not kept), and signoff's logic runs of signoff/siklo_liberty.toml put READY 14 % later than the view at tt, 1 % at slow and 27 % at fast. The cause is not found; Magic's extraction of the kit cells and the kit's own characterisation differ. READY has about 61 ns of slack at 16 MHz in tests/test_liberty.py's wrapper, so the arc stays as the flow times it, and the datasheet gives the difference. Characterising the arc in ngspice on the extracted sequencer is the fix, not yet made.
