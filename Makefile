@@ -181,7 +181,7 @@ check: test
 
 # VALUES OF THE LAST SIGN-OFF RUN
 values:
-	python3 benches/values.py signoff/siklo.toml signoff/stage1.toml signoff/stage2.toml signoff/bias.toml signoff/siklo_macro.toml
+	python3 benches/values.py $(CONFIG) $(DRAWN_CONFIGS)
 
 # RECORDS OUTSIDE CI
 crossings: build

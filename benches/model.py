@@ -317,7 +317,7 @@ OVERDRIVE_AMPS = 0.5e-3
 
 
 def overdrive_run(root, work, code):
-    """Highest and lowest single-ended output while the drive ramps far past full scale each way."""
+    """Highest and lowest levels of the outputs and of V1 while the drive ramps far past full scale each way."""
     # OA1 runs out of swing a little past full scale and the loop folds back to a lower output,
     # so the levels are the extremes over slow ramps. A DC sweep jumps across the fold.
     half = OVERDRIVE_AMPS / 2
@@ -347,8 +347,8 @@ def overdrive_run(root, work, code):
         raise SystemExit(f"model: the overdrive run stopped at {time[-1]:g} s")
     outputs = np.concatenate([outp, record.real("v(outn)")[1]])
     firsts = np.concatenate([record.real("v(xcore.v1p)")[1], record.real("v(xcore.v1n)")[1]])
-    return ({"vout_max": float(outputs.max()), "vout_min": float(outputs.min())},
-            {"v1_max": float(firsts.max()), "v1_min": float(firsts.min())})
+    return {"vout_max": float(outputs.max()), "vout_min": float(outputs.min()),
+            "v1_max": float(firsts.max()), "v1_min": float(firsts.min())}
 
 
 # THE MODEL IN ICARUS
@@ -435,13 +435,9 @@ def main():
     network_runs(root, work, levels)
     values = network(work)
     values.update(startup_run(root, work, code))
-    swing, first_swing = overdrive_run(root, work, code)
-    values.update(swing)
-    values.update(first_swing)
-    print(f"vout_max_v = {values['vout_max']:.4f}")
-    print(f"vout_min_v = {values['vout_min']:.4f}")
-    print(f"v1_max_v = {first_swing['v1_max']:.4f}")
-    print(f"v1_min_v = {first_swing['v1_min']:.4f}")
+    values.update(overdrive_run(root, work, code))
+    for name in ("vout_max", "vout_min", "v1_max", "v1_min"):
+        print(f"{name}_v = {values[name]:.4f}")
     for name in ("idd_off", "idd_bias", "idd_active"):
         print(f"{name}_ua = {values[name] * 1e6:.4f}")
     print(f"t_bias_delay_us = {values['t_bias_delay'] * 1e6:.4f}")
