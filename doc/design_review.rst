@@ -340,3 +340,9 @@ The signed-off macro was tried as an SoC team would integrate it, from the datas
      - Minor
      - vdd and vss are real inputs, checked while EN is high and against RST_N at power-up, and the datasheet maps every port to its pin with direction, type and unit.
      - test_port_table_matches_the_model, and the supply_low, supply_high and power_on cases of test_broken_rule_is_named
+   * - 47
+     - Datasheet claimed more than its runs
+     - Power-down settles slowly after a burst, cold DAC pins sit 0.5 V below VSS, corner rows use code 3, the RTL resets only on an edge.
+     - Minor
+     - Wording corrected
+     - None, documents only

@@ -18,7 +18,7 @@ Between bursts the macro is powered down. On EN the sequencer turns the bias on 
 
 ## Results
 
-Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The Liberty views are judged by signoff/siklo_liberty.toml, which gave SIGNOFF OPEN (`signoff run signoff/siklo_liberty.toml`, 15 min 43 s in the work tree): OpenSTA and Yosys read the views and their pins, area, conditions and tables agree, while signoff's logic and arcs checks cannot judge this macro and stand in signoff/pending as 'tool:' rows, with tests/test_liberty.py in their place. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. signoff's labels need reading for this tree. In siklo.toml the [library] lists stage1, stage2 and bias with their layouts, so every row simulates their extractions. signoff still calls a row "met on the schematic" when its bench also holds kit cells (the sequencer's cells or its input buffers) as their SPICE, and ends each `signoff sim` log with "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2" for the same reason, while a row whose bench holds no kit cell is "configured". Both mean the extracted blocks here. In the drawn configurations "layout" means the extracted block or macro. doc/values.csv keeps signoff's label in its netlist column and says what was simulated in its source column. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low).
+Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for the rows of the analog core, with stage1, stage2 and the bias block as their extractions (capacitance only), and signoff/siklo_macro.toml for the rows of the whole drawn macro, extracted with its routed sequencer as transistors. The values are in doc/values.csv and doc/values_siklo_macro.csv. siklo_macro gave SIGNOFF PASS. siklo gave SIGNOFF OPEN, with every row met and two planted faults listed as misses in signoff/pending. The Liberty views are judged by signoff/siklo_liberty.toml, which gave SIGNOFF OPEN (`signoff run signoff/siklo_liberty.toml`, 15 min 43 s in the work tree): OpenSTA and Yosys read the views and their pins, area, conditions and tables agree, while signoff's logic and arcs checks cannot judge this macro and stand in signoff/pending as 'tool:' rows, with tests/test_liberty.py in their place. The rows on the drawn blocks alone come from `signoff run` on signoff/stage1.toml, stage2.toml and bias.toml, each SIGNOFF PASS, with values in doc/values_stage1.csv, values_stage2.csv and values_bias.csv. signoff's labels need reading for this tree. In siklo.toml the [library] lists stage1, stage2 and bias with their layouts, so every row simulates their extractions. signoff still calls a row "met on the schematic" when its bench also holds kit cells (the sequencer's cells or its input buffers) as their SPICE, and ends each `signoff sim` log with "Not a sign-off. Schematic of sky130_fd_sc_hd__buf_2" for the same reason, while a row whose bench holds no kit cell is "configured". Both mean the extracted blocks here. In the drawn configurations "layout" means the extracted block or macro. doc/values.csv keeps signoff's label in its netlist column and says what was simulated in its source column. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). The wake-up, output error at READY, recovery, charge-left and power-down rows are taken at trim code 3 at every corner, not at the picked codes.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -34,8 +34,8 @@ Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for
 | Output offset, 3 sigma of 30 mismatch samples (mV) | within 15 | -9.1 to 9.2 | | |
 | Wake-up from release to 1 %, half-scale DC, RTL sequencer (us) | at most 5 | 1.07 | 1.32 | 0.84 |
 | Output error at READY, RTL sequencer (%) | at most 1 (own row) | 0.002 | 0.009 | 0.0001 |
-| Power-down current, CLK running, routed sequencer (uA) | at most 2 | 0.007 | 0.003 | 0.62 |
-| Power-down current, DAC left sinking 50 uA a pin (uA) | at most 2 (own row) | 0.007 | 0.003 | 0.62 |
+| Power-down current, settled, EN low from the start, CLK running, routed sequencer (uA) | at most 2 | 0.007 | 0.003 | 0.62 |
+| Power-down current, settled, EN low from the start, DAC left sinking 50 uA a pin (uA) | at most 2 (own row) | 0.007 | 0.003 | 0.62 |
 | Active power, full-scale tone (mW) | at most 5 | 3.38 | | |
 | Phase margin OA1 / OA2 differential loops (deg) | at least 60 | 92 / 95 | 94 / 102 | 82 / 86 |
 | Phase margin OA1 / OA2 common-mode loops (deg) | at least 45 | 70 / 69 | 86 / 86 | 56 / 56 |
@@ -51,7 +51,7 @@ Every figure below comes from `signoff run` on this tree: signoff/siklo.toml for
 | Model f3db with the shipped tt file, at -40 C and 1.62 V / at 60 C and 1.9 V, against the transistors (%) | at most 3 (own rows) | 0.50 / 0.48 | | |
 | Recovery from 5 us at twice full scale, to 1 % (us) | at most 5 (own row) | 1.39 | 1.61 | 1.18 |
 | Supply rejection, differential, 100 kHz / 16 MHz, least of 10 mismatch samples (dB) | at least 60 / 40 (stretch, own rows) | 66.2 / 49.6 | | |
-| Sequencer bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | |
+| Sequencer bench failures / unknown outputs after a reset with RST_N falling at 1 ns | 0 / 0 | 0 / 0 | | |
 | Routed sequencer: violations / worst slack at slow and fast, 5 % derate (ns) | 0 / at least 0 | 0 / 0.206 | | |
 
 The macro rows simulate the whole drawn macro, extracted, driven by EN, CLK and RST_N sources through kit buffers (benches/macrowake.sp). EN to READY is 57 CLK cycles there, because EN rises while CLK is high and the clock gate passes that edge. When EN just misses an edge it is 58 cycles plus up to one period, at most 3.69 us plus the output delay. The model rows compare the real-number model (model/siklo.sv, with parameters that benches/model.py measures at each corner on the same netlist) with the transistors. The sequencer rows come from the self-checking bench around the model in Icarus, and from the kit's OpenROAD flow, which times the routed sequencer on its extracted parasitics. Each runs once, without corners. doc/datasheet.md gives min, typical and max with the source of every figure, the trim-code table, the attenuation of the DAC images, the curves and the application notes.
@@ -71,7 +71,7 @@ layout/macro.tcl draws stage1, stage2 and the bias block in the Magic session th
 
 | Pin | Edge and layer | Position (um) | Direction | Description |
 |---|---|---|---|---|
-| INP, INN | left, met4 | y = 326.9, 328.9 | analog in | DAC current inputs. The DAC sinks 0 to 100 uA from each pin, complementary, with 50 uA of common mode. It may keep sinking its common mode while EN is low: the pins then sit a few mV below VSS and the current comes from VSS, not VDD (power_down_dac_on row) |
+| INP, INN | left, met4 | y = 326.9, 328.9 | analog in | DAC current inputs. The DAC sinks 0 to 100 uA from each pin, complementary, with 50 uA of common mode. It may keep sinking its common mode while EN is low. The pins then sit from a few mV below VSS at 85 C to about 0.5 V below it at -40 C (doc/crossings.md), where their junctions carry the DAC current, and the outputs may sit as low |
 | OUTP, OUTN | right, met4 | y = 334.9, 336.9 | analog out | V(OUTP) - V(OUTN) = RFB x (I(INP) - I(INN)), where I is the current sunk from the pin, so more current out of INP moves OUTP up. Common mode 0.55 VDD. The amplitude follows the absolute value of RFB, a res_high_po resistor, so a DAC whose full-scale current is set by a res_high_po resistor of the same kind holds it |
 | IREF | right, met3 | y = 205.5 | analog in | 10 uA sourced into the pin. It must be within 1 % of its final value at least 1 us before EN rises |
 | TRIM0, TRIM1, TRIM2 | bottom, met3 | x = 1127.7, 1131.7, 1135.7 | digital in | capacitor trim, static during a burst. Code c gives 19 + 2c units of 1.27 pF, and code 3 is nominal |

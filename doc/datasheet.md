@@ -87,9 +87,9 @@ The macro works as the results below say only under these conditions. The real-n
 | EN high to clamp release | 18 CLK cycles (2 for the synchroniser, 16 in BIAS) | rtl/sequencer.sv |
 | EN high to READY | 3.54 us at every corner (57 cycles, EN rising while CLK is high) | macro_ready_time row, X |
 | EN high to READY, EN just missing an edge | 58 cycles plus up to one period, at most 3.69 us plus the output delay | rtl/sequencer.sv |
-| Clamp release to output within 1 % | at most 1.32 us | macro_wakeup row, X |
+| Clamp release to output within 1 %, at code 3 | at most 1.32 us | macro_wakeup row, X |
 
-The sequencer's states are OFF (bias off, clamp closed), BIAS (bias on, clamp closed, 16 cycles), SETTLE (clamp open, 40 cycles) and READY. EN low or RST_N low resets every flop without the clock. The release passes a two-flop synchroniser, and the flops are clocked by CLK gated with EN in one kit cell, so nothing toggles while EN is low. EN low powers the macro down at once, with or without CLK, and the next EN restarts from OFF.
+The sequencer's states are OFF (bias off, clamp closed), BIAS (bias on, clamp closed, 16 cycles), SETTLE (clamp open, 40 cycles) and READY. EN low or RST_N low resets every flop without the clock. The release passes a two-flop synchroniser, and the flops are clocked by CLK gated with EN in one kit cell, so nothing toggles while EN is low. EN low turns the bias off at once, with or without CLK, and the next EN restarts from OFF. After a burst the supply current and the outputs take tens of microseconds to settle, because the op amps' PMOS gate lines have no pull-up.
 
 The count sets the CLK range. SETTLE lasts 40 periods, so a 52 ns period still gives 2.08 us against the worst release to 1 % of 1.42 us over the crossings, and a 78 ns period only delays READY, to 4.5 us. The sequencer uses rising edges alone, and its timing closes with 29.1 ns of setup slack at slow at 62.5 ns (seqflow bench), so the duty cycle is not critical.
 
@@ -103,7 +103,7 @@ Unless another run is named, every figure below comes from `signoff run signoff/
 - R: the RTL sequencer in its self-checking testbench in Icarus.
 - X: the whole drawn macro extracted (capacitance only), with the routed sequencer as transistors, from `signoff run signoff/siklo_macro.toml` on this tree (doc/values_siklo_macro.csv), which gave SIGNOFF PASS.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Min and max are over the three corners, and over -40 and 85 C and 1.62 and 1.98 V where the row says so. The last column gives the worst figure of the records outside CI, over six crossings of process, supply, temperature and passives (doc/crossings.md) and over mismatch (doc/montecarlo.md). Those records ran with every block extracted, before the sequencer's counts and the stage channels changed, and were not run again.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, low). Min and max are over the three corners, and over -40 and 85 C and 1.62 and 1.98 V where the row says so. The wake-up, output error at READY, recovery, charge-left and power-down rows are taken at trim code 3 at every corner, not at the picked codes. The last column gives the worst figure of the records outside CI, over six crossings of process, supply, temperature and passives (doc/crossings.md) and over mismatch (doc/montecarlo.md). Those records ran with every block extracted, before the sequencer's counts and the stage channels changed, and were not run again.
 
 | Parameter | Limit | Min | Typ (tt) | Max | Unit | Source | Records |
 |---|---|---|---|---|---|---|---|
@@ -118,8 +118,8 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 | Output error at READY, half-scale DC | at most 1 | 0.0001 | 0.002 | 0.009 | % | X | |
 | Wake-up, clamp release to 1 %, half-scale DC, RTL sequencer through d_cosim | at most 5 | 0.84 | 1.07 | 1.32 | us | E | 0.78 to 1.42 |
 | Output error at READY, RTL sequencer through d_cosim | at most 1 | 0.0001 | 0.002 | 0.009 | % | E | |
-| Power-down current, CLK running, fast at 85 C, routed sequencer with its clock tree | at most 2 | 0.003 | 0.007 | 0.62 | uA | E | 0.003 to 0.62 |
-| Power-down current with the DAC left on | at most 2 | 0.003 | 0.007 | 0.62 | uA | E | 0.003 to 0.62 |
+| Power-down current, settled, EN low from the start, CLK running, fast at 85 C, routed sequencer with its clock tree | at most 2 | 0.003 | 0.007 | 0.62 | uA | E | 0.003 to 0.62 |
+| Power-down current with the DAC left on, settled, EN low from the start | at most 2 | 0.003 | 0.007 | 0.62 | uA | E | 0.003 to 0.62 |
 | Active power, full-scale tone | at most 5 | | 3.38 | | mW | E | 2.98 to 3.77; 3.30 to 3.51 over 30 mismatch samples at tt |
 | Phase margin, OA1 and OA2 differential loops | at least 60 | 82 | 92 / 95 | 102 | deg | E | 83.6 / 87.0 least |
 | Phase margin, OA1 and OA2 common-mode loops | at least 45 | 56 | 70 / 69 | 86 | deg | E | 59.1 / 58.3 least |
@@ -135,7 +135,7 @@ The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacit
 | Recovery to 1 % after 5 us at twice full scale | at most 5 | 1.18 | 1.39 | 1.61 | us | E | |
 | Model -3 dB frequency at the picked trim code | 0.9 to 1.1 | 0.976 | 1.007 | 1.070 | MHz | M | |
 | Sequencer bench failures | 0 | | 0 | | | R | |
-| Unknown outputs after the Icarus reset test | 0 | | 0 | | | R | |
+| Unknown outputs after the Icarus reset test (RST_N falling at 1 ns) | 0 | | 0 | | | R | |
 | Routing and DRC violations of the routed sequencer | 0 | | 0 | | | L | |
 | Worst setup and hold slack, slow and fast, 5 % derate | at least 0 | | 0.206 | | ns | L | |
 
@@ -145,7 +145,7 @@ The sequencer figures come from one run each, without corners. The bench runs th
 
 The DAC sinks its current from INP and INN, whose DC level is the virtual ground of OA1: VCM less RFB times the common-mode current, 0.74 V at tt, 0.65 V at slow and 0.84 V at fast with 50 uA (model bench operating point). The DAC's output devices must stay in saturation down to that level less any extra common mode times 5 kOhm. Every bench puts 2 pF and 1 MOhm from each pin to VSS for the DAC's port, and the model takes both as parameters. The common mode should stay at 50 uA. With more, the virtual grounds move down by RFB times the extra current and OA1's input pair loses headroom. The headroom row holds 0.2 V of tail room with 0, 50 and 60 uA at every corner.
 
-While EN is low the DAC may stay off or keep sinking its 50 uA common mode from each pin. The pins then sit a few mV below VSS and the current comes from VSS, not VDD (power_down_dac_on row).
+While EN is low the DAC may stay off or keep sinking its 50 uA common mode from each pin. The pins then sit from a few mV below VSS at 85 C to about 0.5 V below it at -40 C (doc/crossings.md), where their junctions carry the DAC current, and the outputs may sit as low.
 
 ## Output
 
@@ -154,8 +154,8 @@ While EN is low the DAC may stay off or keep sinking its 50 uA common mode from 
 | Common mode | 0.990 V at tt, 0.929 V at slow, 1.064 V at fast (0.55 VDD from the VCM divider); each stage's output within 41 mV of VCM (slow) | model bench and loops bench, E |
 | Largest load with every loop's margin | 8 kOhm differential and 5 pF a side: OA2's common-mode loop at 49.0 deg and its differential loop at 76.2 deg at fast. With 8 pF a side the common-mode loop falls to 43.5 deg | loops bench at fast (doc/integration.md), E |
 | Swing before clipping | linear to about 1.6 times full scale (about 0.8 V differential peak). On a slow ramp of the drive past full scale each output reaches 0.49 to 1.46 V at tt, 0.42 to 1.43 V at slow and 0.62 to 1.49 V at fast, and V1 reaches 0.02 to 1.76 V at tt. OA1 clips first, and the loop then folds the output back: 5 us at twice full scale leaves 0.52 V differential at tt | model bench (the corner's own point of model/parameters/) and overload bench at tt, E |
-| Recovery from overload | within 1 % of the half-scale level 1.39 us after 5 us at twice full scale at tt, 1.61 us at slow and 1.18 us at fast | overload_recovery row, E |
-| Level while powered down | both outputs within 1 mV of VSS (0.73 mV at worst over the points of model/parameters/) | model bench, E |
+| Recovery from overload | within 1 % of the half-scale level 1.39 us after 5 us at twice full scale at tt, 1.61 us at slow and 1.18 us at fast, at code 3 | overload_recovery row, E |
+| Level while powered down | both outputs within 1 mV of VSS once settled, with the DAC off (0.73 mV at worst over the points of model/parameters/). After a burst they first rise toward VDD and return over tens of microseconds | model bench, E |
 
 The fast corner has the least common-mode margin at the nominal load, so the load was stepped there. The load resistance hardly moves any margin between 8 and 20 kOhm, while the capacitance moves the common-mode loop of OA2 by about 2.2 deg a pF.
 
@@ -244,7 +244,7 @@ obj_dir/siklo_tb
 
 No warning has to be switched off. Keep the file order, because rtl/sequencer.sv has no timescale of its own and takes the kit's. tests/cases/siklo_tb.sv is such a testbench (supply ramp under power-on reset, 16 MHz CLK, one burst at half-scale DC), and tests/test_model.py runs these lines as written, with only the testbench's path and the kit's path put in.
 
-The model starts correctly with RST_N and EN low from time zero, as an SoC's power-on reset holds them. It holds the sequencer's own EN and RST_N high for the first picosecond, so that a level that is low at time zero reaches the flops as an edge in both simulators.
+The model starts correctly with RST_N and EN low from time zero, as an SoC's power-on reset holds them. It holds the sequencer's own EN and RST_N high for the first picosecond, so that a level that is low at time zero reaches the flops as an edge in both simulators. rtl/sequencer.sv on its own resets only on a falling edge of RST_N or EN, so a testbench of the RTL alone must give one after time zero, or be built with Verilator's --x-initial-edge as make builds the d_cosim library.
 
 ### How the model works
 
@@ -254,7 +254,7 @@ Each op amp clips at its own levels from the file, v1_max and v1_min for OA1 and
 
 Powered down (sequencer in OFF), the clamp shorts C1 and C2 and the network holds no state. The outputs sit at the levels that the transistors give powered down (vpd_p and vpd_n, about 0 V above VSS). When the bias turns on, the output common mode stays at that level for t_bias_delay and then follows one first-order lag of tau_bias up to vcm. It goes down as the same lag when the bias turns off. The transistors overshoot on the way up, which the model leaves out. In the model bench's start-up run at tt (E, on this tree) the output common mode stayed within 1 % of its powered-down level for 0.17 us after the bias turned on, peaked at 1.134 V at 0.30 us and settled at 0.990 V by 0.4 us.
 
-idd is idd_off in OFF, idd_bias in BIAS and idd_active after the clamp opens, each from the file. The model bench measures them on stage1, stage2 and the bias block without the sequencer, and idd does not follow the signal. At tt they are 0.006 uA, 1.881 mA and 1.879 mA.
+idd is idd_off in OFF, idd_bias in BIAS and idd_active after the clamp opens, each from the file. The model bench measures them on stage1, stage2 and the bias block without the sequencer, and idd does not follow the signal. At tt they are 0.006 uA, 1.881 mA and 1.879 mA. When EN falls the model goes to idd_off at once and to the powered-down levels in the tau_bias lag above, and leaves out the transistors' tail after a burst.
 
 ### Parameter files
 
