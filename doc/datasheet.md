@@ -89,7 +89,7 @@ The macro works as the results below say only under these conditions. The real-n
 | EN high to READY, EN just missing an edge | 58 cycles plus up to one period, at most 3.69 us plus the output delay | rtl/sequencer.sv |
 | Clamp release to output within 1 %, at code 3 | at most 1.32 us | macro_wakeup row, X |
 
-The sequencer's states are OFF (bias off, clamp closed), BIAS (bias on, clamp closed, 16 cycles), SETTLE (clamp open, 40 cycles) and READY. EN low or RST_N low resets every flop without the clock. The release passes a two-flop synchroniser, and the flops are clocked by CLK gated with EN in one kit cell, so nothing toggles while EN is low. EN low turns the bias off at once, with or without CLK, and the next EN restarts from OFF. After a burst the supply current and the outputs take tens of microseconds to settle, because the op amps' PMOS gate lines have no pull-up.
+The sequencer's states are OFF (bias off, clamp closed), BIAS (bias on, clamp closed, 16 cycles), SETTLE (clamp open, 40 cycles) and READY. EN low or RST_N low resets every flop without the clock. The release passes a two-flop synchroniser, and the flops are clocked by CLK gated with EN in one kit cell, so nothing toggles while EN is low. EN low turns the bias off at once, with or without CLK, and the next EN restarts from OFF. After a burst the supply current and the outputs take tens of microseconds to settle, because the op amps' PMOS gate lines have no pull-up (doc/failures.md).
 
 The count sets the CLK range. SETTLE lasts 40 periods, so a 52 ns period still gives 2.08 us against the worst release to 1 % of 1.42 us over the crossings, and a 78 ns period only delays READY, to 4.5 us. The sequencer uses rising edges alone, and its timing closes with 29.1 ns of setup slack at slow at 62.5 ns (seqflow bench), so the duty cycle is not critical.
 
@@ -155,7 +155,7 @@ While EN is low the DAC may stay off or keep sinking its 50 uA common mode from 
 | Largest load with every loop's margin | 8 kOhm differential and 5 pF a side: OA2's common-mode loop at 49.0 deg and its differential loop at 76.2 deg at fast. With 8 pF a side the common-mode loop falls to 43.5 deg | loops bench at fast (doc/integration.md), E |
 | Swing before clipping | linear to about 1.6 times full scale (about 0.8 V differential peak). On a slow ramp of the drive past full scale each output reaches 0.49 to 1.46 V at tt, 0.42 to 1.43 V at slow and 0.62 to 1.49 V at fast, and V1 reaches 0.02 to 1.76 V at tt. OA1 clips first, and the loop then folds the output back: 5 us at twice full scale leaves 0.52 V differential at tt | model bench (the corner's own point of model/parameters/) and overload bench at tt, E |
 | Recovery from overload | within 1 % of the half-scale level 1.39 us after 5 us at twice full scale at tt, 1.61 us at slow and 1.18 us at fast, at code 3 | overload_recovery row, E |
-| Level while powered down | both outputs within 1 mV of VSS once settled, with the DAC off (0.73 mV at worst over the points of model/parameters/). After a burst they first rise toward VDD and return over tens of microseconds | model bench, E |
+| Level while powered down | both outputs within 1 mV of VSS once settled, with the DAC off (0.73 mV at worst over the points of model/parameters/). After a burst they first rise toward VDD and return over tens of microseconds | model bench, E, and after a burst doc/failures.md |
 
 The fast corner has the least common-mode margin at the nominal load, so the load was stepped there. The load resistance hardly moves any margin between 8 and 20 kOhm, while the capacitance moves the common-mode loop of OA2 by about 2.2 deg a pF.
 

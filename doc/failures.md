@@ -189,3 +189,9 @@ The kit has no standard-cell Liberty at 1.62 or 1.98 V, so views timed on the ne
 ## Liberty arc faster than the transistors
 
 The CLK to READY arc comes from OpenSTA on the flow's netlist and parasitics with the kit's Liberty. ngspice on the extracted macro gives more delay: 1.05 against 0.91 ns at tt (0.1 ns CLK transition, 5.4 fF, a design run not kept), and signoff's logic runs of signoff/siklo_liberty.toml put READY 14 % later than the view at tt, 1 % at slow and 27 % at fast. The cause is not found; Magic's extraction of the kit cells and the kit's own characterisation differ. READY has about 61 ns of slack at 16 MHz in tests/test_liberty.py's wrapper, so the arc stays as the flow times it, and the datasheet gives the difference. Characterising the arc in ngspice on the extracted sequencer is the fix, not yet made.
+
+## Slow power-down after a burst
+
+The op amps' PMOS gate lines (IB_OA1, IB_OA2, IB_CM1 and IB_CM2) have no power-down pull-up. When the bias block stops sinking at EN low, they rise only through their own diodes' subthreshold current, and the output and folding PMOS devices keep conducting. The idle bench holds EN low from the start, so it saw only the settled current. The wakeup deck at fast with code 7, run on past READY until EN, the DAC and the reference fell together (E, a design run not kept), drew 11.6 uA from VDD 1 us after EN fell, 4.5 uA at 3.5 us, 2.8 uA at 10 us and 2.1 uA at 19.5 us. The outputs rose to 1.67 V and were back at 0.73 V 19.5 us after EN fell.
+
+The specification's power-down row is the settled current, which is met, and the datasheet states the tail. A PMOS from each gate line to VDD, on while BIAS_ON is low as XPD2 is for the cascode bias, is the fix, not yet made.
