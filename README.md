@@ -112,7 +112,7 @@ The areas are signoff's figures from the runs of those configurations, and each 
 The project needs ngspice 45 with d_cosim, Icarus Verilog, Verilator, Yosys, OpenROAD with its flow scripts under FLOW_HOME, Magic, Netgen, KLayout with its Python module, the sky130A PDK under PDK_ROOT, Python 3 with venv, and the sign-off command `signoff`. Only the last line of `signoff run` decides, and only SIGNOFF PASS is signed off. The two commands below do all the rest of the set-up.
 
 - `make` first makes the project's Python venv in build/venv (numpy, scipy and pytest from PyPI, because the machine's python3 has numpy alone), then builds the sequencer for d_cosim and its gate-level netlist, runs the kit's OpenROAD flow on the sequencer into build/seq/orfs, draws stage1, stage2, the bias block and the macro with its LEF into build/layout/, writes the macro's Liberty views there, runs every bench at the typical corner one after the other and writes the results table to build/results.md. On a fresh clone of this tree with an empty HOME it took 1355 s (8 cores, shared with other runs), most of it in the benches, one at a time.
-- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on every configuration in signoff/, siklo and siklo_macro side by side. The Liberty configuration runs beside them too, because signoff's logic and arcs checks simulate the whole extracted macro for 16 minutes or more before they stop (they cannot judge this macro, signoff/pending). Beside the other configurations the run at any corner can reach signoff's 30-minute limit instead, and CI then takes 50 to 55 minutes (3058 and 3308 s in two runs of .ci/run on clean clones, with the time-outs at two and at three corners).
+- `make check` runs what CI runs: the build, the tests, the antenna check, the pending list, and `signoff run` on every configuration in signoff/, siklo and siklo_macro side by side. The Liberty configuration runs beside them too, because signoff's logic and arcs checks simulate the whole extracted macro for 16 minutes or more before they stop (they cannot judge this macro, signoff/pending). Beside the other configurations the run at any corner can reach signoff's 30-minute limit instead, and CI then takes about an hour (3058, 3308 and 3933 s in three runs of .ci/run on clean clones, with the time-outs at two, three and three corners).
 - `make test` runs the tests in tests/ with pytest: the measurement code, the model in Icarus and Verilator with the datasheet's own commands, the sequencer, the antenna check and the Liberty view.
 - One bench at one corner, after `make build`: `PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/siklo.toml tone --corner tt`. The benches' Python steps run `python3`, so the venv must come first on PATH. Each run leaves its deck, log and table in build/signoff/siklo.sim.BENCH/.
 - PYTHON_EXE names a Python that has KLayout's module (`make plot` draws the layout pictures with it). It defaults to python3.
